@@ -1,0 +1,98 @@
+Power path testbench: rectifier switch, gate driver and crossing comparator
+
+.param vdd_off=0
+.param vout_hold=3.92
+.param period=73.746n
+.param demand_fall={4.25*period}
+
+* supplies and bias
+vvdd vdd 0 {vdd*(1-vdd_off)}
+vflag flag 0 {vdd_off}
+iref 0 nbias 10u
+xbias nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half-wave input behind 50 ohm
+bsrc src 0 v=max(0, {vin_peak}*sin(2*pi*13.56e6*time))
+rsrc src vin 50
+
+* output held by a source
+vvout vout 0 {vout_hold}
+
+* logic inputs through kit buffers
+vact active_in 0 {vdd*(1-vdd_off)}
+vdem demand_in 0 pwl(0 {vdd*(1-vdd_off)} {demand_fall} {vdd*(1-vdd_off)} {demand_fall+100p} 0)
+xbufa active_in 0 0 vdd vdd active sky130_fd_sc_hd__buf_1
+xbufd demand_in 0 0 vdd vdd demand sky130_fd_sc_hd__buf_1
+
+* power path
+vsw vout switch_out 0
+xsw vin switch_out gate vmax rect_switch
+xdrv active demand window gate vmax vdd 0 gate_driver
+xcmp vin vout vmax window nbias 0 crossing_comparator
+
+* Start the level shifter in its on state, so that the run without vdd
+* shows the latch leaving it.
+.ic v(xdrv.lsb)={vout_hold} v(xdrv.lsa)=0
+
+.save v(vin) v(vout) v(gate) v(vmax) v(window) v(demand) v(vdd) v(flag) i(vvout) i(vsw) i(vvdd)
+
+.control
+set num_threads=1
+option method=gear
+tran 10p 516.3n 0 20p
+
+let current = i(vvout)
+let forward = (current + abs(current)) / 2
+let reverse = (abs(current) - current) / 2
+let gate_off = v(gate) - v(vmax) + 1
+let gate_on = v(gate) - v(vmax) / 2
+let gate_margin = v(gate) - v(vmax)
+let vin_over = v(vin) - v(vout)
+
+* report the run without vdd
+if v(flag)[0] > 0.5
+  meas tran gate_low min gate_margin from=73.746n to=516.3n
+  echo "gate_minus_vmax_v = $&gate_low"
+  quit
+end
+
+* integrate charge over the fourth cycle
+meas tran qf integ forward from=221.24n to=294.98n
+meas tran qr integ reverse from=221.24n to=294.98n
+let q_forward_pc = qf * 1e12
+let q_reverse_pc = qr * 1e12
+let q_net_pc = (qf - qr) * 1e12
+echo "q_forward_pc = $&q_forward_pc"
+echo "q_reverse_pc = $&q_reverse_pc"
+echo "q_net_pc = $&q_net_pc"
+
+* time the window edges
+meas tran t_rise when vin_over=0 rise=1 td=221.24n
+meas tran t_on when gate_on=0 fall=1 td=$&t_rise
+meas tran t_fall when vin_over=0 fall=1 td=$&t_rise
+meas tran t_off when gate_off=0 rise=1 td=$&t_fall
+let t_window_on_ns = (t_on - t_rise) * 1e9
+let t_window_off_ns = (t_off - t_fall) * 1e9
+echo "t_window_on_ns = $&t_window_on_ns"
+echo "t_window_off_ns = $&t_window_off_ns"
+
+* time a demand edge during conduction
+let demand_mid = v(demand) - v(vdd) / 2
+meas tran t_demand when demand_mid=0 fall=1 td=300n
+meas tran t_gate when gate_off=0 rise=1 td=$&t_demand
+let t_demand_off_ns = (t_gate - t_demand) * 1e9
+echo "t_demand_off_ns = $&t_demand_off_ns"
+
+* integrate switch charge with demand low
+let switch_current = -i(vsw)
+meas tran qo integ switch_current from=442.48n to=516.22n
+let q_off_pc = qo * 1e12
+echo "q_off_pc = $&q_off_pc"
+
+* average the control supply current
+meas tran idd avg i(vvdd) from=73.746n to=442.48n
+let ivdd_ua = -idd * 1e6
+echo "ivdd_ua = $&ivdd_ua"
+.endc
+
+.end

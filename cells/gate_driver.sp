@@ -1,0 +1,43 @@
+* Rectifier gate driver
+
+.subckt gate_driver active demand window gate vmax vdd vss
+
+* combine enable and demand
+xnand active demand vss vss vdd vdd offb sky130_fd_sc_hd__nand2_1
+xinv offb vss vss vdd vdd on sky130_fd_sc_hd__inv_1
+
+* level shifter to vmax
+xna lsa on vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 330 uA at Vgs 1.6 (82 uA/um at L 0.5, nfet_g5v0d10v5 table), 5 times xpa
+xnb lsb offb vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pulls lsb down on turn-off, same point as xna
+xpa lsa lsb vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 66 uA at Vsg 5.0 (157 uA/um at L 1, pfet_g5v0d10v5 table)
+xpb lsb lsa vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same point as xpa
+
+* The latch has no input while vdd is absent. xph then pulls lsa to vmax and
+* xnh clears lsb, so that the switch stays off. With vdd present, xph draws
+* 0.5 to 2.5 uA from vmax through xna, and only while on is high.
+xph lsa vdd vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to xna at Vgs 1.6
+xnh lsb lsa vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, only holds lsb low
+
+* gate with window
+xpn1 offh lsb vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast turn-off edge, tplh 29 ps at 5 fF for Wp 5, delay_5v0 table
+xpn2 offh window vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xpn1
+xnn1 offh lsb stack vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair for turn-on, tphl 36 ps at 5 fF for Wn 2, delay_5v0 table
+xnn2 stack window vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xnn1
+
+* tapered output chain
+xn1 onh offh vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turn-off edge into xp2, tphl 47 ps at 20 fF for Wn 4, delay_5v0 table
+xp1 onh offh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turn-on edge, tplh 52 ps at 20 fF for Wp 5, delay_5v0 table
+xp2 gate onh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ drives the Mp gate (about 40 fF) to vmax, tplh 62 ps at 50 fF for Wp 10, delay_5v0 table
+xn2 gate onh vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turn-on edge, tphl 131 ps at 50 fF for Wn 2, delay_5v0 table
+
+* estimated wire loads
+cwon on vss 2f
+cwoffb offb vss 2f
+cwlsa lsa vss 2f
+cwlsb lsb vss 3f
+cwwindow window vss 3f
+cwoffh offh vss 1f
+cwonh onh vss 1f
+cwgate gate vss 3f
+
+.ends gate_driver

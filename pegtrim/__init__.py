@@ -1,0 +1,1 @@
+"""Pegtrim design scripts and waveform measurements."""

@@ -1,0 +1,162 @@
+"""Waveform measurements
+
+One-cycle means, regulation band, load-step recovery and efficiency,
+taken from the waveform files that the channel benches write with
+ngspice's wrdata.  Every figure is aligned to the input period.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+INPUT_PERIOD = 1 / 13.56e6
+
+
+class WaveformError(ValueError):
+    """A waveform file is missing, garbled or too short for the window."""
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file into a time vector and one array per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"missing waveform file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise WaveformError(f"{path}:{number}: expected {2 * len(names)} columns, found {len(fields)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path} holds no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise WaveformError(f"{path}: the time columns disagree")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of a sampled waveform from start to stop."""
+    # allow for rounding of cycle boundaries that are computed from the period
+    if time[-1] < stop <= time[-1] + 1e-15:
+        stop = time[-1]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform "
+                            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def mean(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def cycle_starts(start, stop, period=INPUT_PERIOD):
+    """Input-cycle boundaries (multiples of the period) whose whole cycle lies in start..stop."""
+    first = math.ceil(start / period - 1e-9)
+    last = math.floor(stop / period + 1e-9) - 1
+    if last < first:
+        raise WaveformError("the window holds no whole input cycle")
+    return [k * period for k in range(first, last + 1)]
+
+
+def cycle_means(time, values, start, stop, period=INPUT_PERIOD):
+    """Start time and mean of every whole input cycle inside the window."""
+    starts = cycle_starts(start, stop, period)
+    return np.array(starts), np.array([mean(time, values, t, t + period) for t in starts])
+
+
+def band(time, sense, start, stop, period=INPUT_PERIOD):
+    """Lowest and highest one-cycle mean, and the mean over the whole cycles."""
+    starts, means = cycle_means(time, sense, start, stop, period)
+    return float(means.min()), float(means.max()), float(means.mean())
+
+
+def recovery_time(time, sense, release, stop, low, high, period=INPUT_PERIOD):
+    """Time from release to the start of the first input cycle after which every
+    one-cycle mean stays within low..high; the whole window if that never happens."""
+    starts, means = cycle_means(time, sense, release, stop, period)
+    inside = (means >= low) & (means <= high)
+    if not inside[-1]:
+        return stop - release
+    outside = np.flatnonzero(~inside)
+    settled = outside[-1] + 1 if len(outside) else 0
+    return float(starts[settled] - release)
+
+
+def efficiency(time, vout, sense, iload, vin, iin, vdd, ivdd, start, cycles, period=INPUT_PERIOD):
+    """Output and total efficiency in percent over whole input cycles from start.
+
+    iload is the current from vout through the load into sense, iin the current
+    into the vin pin and ivdd the current drawn from the control supply."""
+    first = cycle_starts(start, start + period * (cycles + 1), period)[0]
+    stop = first + cycles * period
+    load_power = mean(time, (vout - sense) * iload, first, stop)
+    output_power = mean(time, vout * iload, first, stop)
+    input_power = mean(time, vin * iin, first, stop) + mean(time, vdd * ivdd, first, stop)
+    if output_power <= 0 or input_power <= 0:
+        raise WaveformError("the output or input power is not positive")
+    return 100 * load_power / output_power, 100 * load_power / input_power, mean(time, iload, first, stop)
+
+
+def report(name, value, unit=""):
+    print(f"{name} = {value:.6g}" + (f"  {unit}" if unit else ""), flush=True)
+
+
+def channel_figures(folder, enable):
+    """Figures of the channel bench: band of sense 10 to 15 us after enable."""
+    time, wave = read_wrdata(Path(folder) / "channel.txt", ["sense", "ivdd"])
+    low, high, _ = band(time, wave["sense"], enable + 10e-6, enable + 15e-6)
+    report("sense_low_v", low)
+    report("sense_high_v", high)
+    report("sense_mean_v", mean(time, wave["sense"], enable + 10e-6, enable + 15e-6))
+    report("ivdd_avg_ua", 1e6 * mean(time, wave["ivdd"], enable + 10e-6, enable + 15e-6))
+
+
+def step_figures(folder, release, stop):
+    time, wave = read_wrdata(Path(folder) / "step.txt", ["sense"])
+    report("recover_us", 1e6 * recovery_time(time, wave["sense"], release, stop, 0.30, 0.55))
+
+
+def efficiency_figures(folder, start, cycles):
+    names = ["vout", "sense", "iload", "vin", "iin", "vdd", "ivdd"]
+    time, wave = read_wrdata(Path(folder) / "efficiency.txt", names)
+    output_pct, total_pct, iload = efficiency(time, *(wave[n] for n in names), start, cycles)
+    report("output_pct", output_pct)
+    report("total_pct", total_pct)
+    report("iload_ua", 1e6 * iload)
+
+
+def main(argv):
+    """Entry point of a bench's post script: BENCH and its timing arguments in seconds."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    bench, *times = argv
+    times = [float(x) for x in times]
+    if bench == "channel":
+        channel_figures(folder, *times)
+    elif bench == "step":
+        step_figures(folder, *times)
+    elif bench == "efficiency":
+        efficiency_figures(folder, times[0], int(times[1]))
+    else:
+        raise SystemExit(f"unknown bench {bench}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,33 @@
+# Design notes
+
+Each note gives a failure met during design, its cause and the fix. Figures come from schematic simulations at tt unless a corner is named, and each names the bench that made it. Attempts at a budget or limit that is still missed are numbered.
+
+## Rectifier switch and bulk pair
+
+**Charge pumped into vout with the switch off.** The budget of the architecture plan is at most 0.2 pC per cycle. The `power_path` bench with `demand` held low measures 0.75 pC at tt and 0.59 pC at fast_hot, and -0.12 pC at slow_cold. While the switch is off the `vin`-side bulk device charges the `vmax` capacitor from `vin`, and its bottom plate on `vout` passes that charge on. About C·(vin_peak − vout) per cycle reaches `vout`, so returning the capacitor to `vout` does not remove the pumping that the plan attributed to the well alone.
+
+1. `vout`-side bulk device W 10 um, L 0.5 um: 0.68 pC at fast_hot.
+2. W 0.42 um, L 8 um: 0.15, -0.04 and 0.10 pC at tt, slow_cold and fast_hot, which meets the budget. `vmax` then fell to 3.2 V at slow_cold, 0.7 V below `vout`, which forward-biases the switch's drain junction. Rejected.
+3. W 0.42 um, L 2 um: 0.33 pC at fast_hot, `vmax` 3.25 V at slow_cold. Rejected.
+
+The kept device is W 0.42 um at L 0.5 um (0.75 and 0.59 pC, `vmax` at most 0.40 V below `vout`). A smaller `vmax` capacitor, or a `vmax` that does not swing, is the next step. The loop absorbs this current as part of the load, so regulation is not affected while the sink draws more than about 10 uA.
+
+**Slow window turn-on.** The first crossing comparator took 2.9 ns to turn on at slow_cold. The `vin` edge coupled through the input device's gate capacitance into the common gate and moved it by about 0.13 V. A 53 fF capacitor from the common gate to `vout` holds it, and the turn-on is now 2.46 ns.
+
+**Receiver threshold.** The common-gate output `detect` rises only to `vin`, which can sit up to 1.6 V below `vmax`. The first inverter is ratioed to a low threshold and the `vin`-side sink runs at 60 uA, which keeps the window turn-off within 2.5 ns (1.89 ns at slow_cold).
+
+## Headroom comparator and offset trim
+
+**Input pair in triode.** The first cut used an LVT pair of 7/0.35 um on diode loads, and its Vsd was 0.07 V, so the delay was 4.7 ns. The pair was moved to moderate inversion at L 1 um, which leaves about 0.3 V across it and 0.45 V across the tail at slow_cold.
+
+**Hysteresis too small.** One steering switch was driven from the analog output node, so the hysteresis current sat on neither side while it switched and the hysteresis was 0.55 mV. Both switches now follow `demand` and its complement, and the hysteresis is 2.0 to 3.8 mV over the corners.
+
+**Trim current mirrored into the output.** The DAC's common current flowed through the loads and was mirrored three times into the output stage. Constant sinks on each load now remove it.
+
+## Sink DAC
+
+**Compliance at 0.25 V.** The segments share the gate of the reference diode, which runs at about 5 uA/um with an overdrive of 0.44 V, so at 0.25 V they are in triode. The `sink` bench gives 80.9 % of the 1 V current at 0.25 V and 86.3 uA at 0.35 V for a nominal 95 uA. A lower-overdrive gate needs a second bias branch on `vdd` and costs matching.
+
+**Capacitance on sense.** At L 2 um the sink puts 50 fF on `sense` (the budget is 25 fF with the wire). An L 1 um variant gave 17 to 20 fF but its full scale drifted to 88.1 and 101.7 uA at slow_cold and fast_hot, because the kit's threshold shift over corners depends on L and the segments no longer track the L 2 um diode. L 2 um was kept. In triode the sink looks like about 15.7 kOhm, which keeps the time constant on `sense` at 0.8 to 1.0 ns, inside the 1.75 ns budget.
+
+**Full-scale spread.** The reference diode of W 2 um and L 2 um alone has a threshold spread of 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reach 3.29 %, past the stretch limit of 3 %.
