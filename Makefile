@@ -46,7 +46,7 @@ clean:
 REVIEW := benches/review.toml
 review: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(REVIEW) loop_delay --corner tt,fast_hot --samples 0 --out build/review/dr6 | tee build/review/dr6.log
+	$(SIGNOFF) sim $(REVIEW) loop_delay --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr6 | tee build/review/dr6.log
 	$(SIGNOFF) sim $(REVIEW) power_path --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr4 | tee build/review/dr4.log
 	$(SIGNOFF) sim $(REVIEW) comparator --corner slow_cold --samples 0 --at temp=-20,85 --at code=0,15,16,31 --out build/review/dr3 | tee build/review/dr3.log
 	$(SIGNOFF) sim $(REVIEW) calibration --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr1 | tee build/review/dr1.log

@@ -22,6 +22,11 @@ The kept device is W 0.42 um at L 0.5 um (0.75 and 0.59 pC, `vmax` at most 0.40 
 
 **Hysteresis too small.** One steering switch was driven from the analog output node, so the hysteresis current sat on neither side while it switched and the hysteresis was 0.55 mV. Both switches now follow `demand` and its complement, and the hysteresis is 2.0 to 3.8 mV over the corners.
 
+**Untrimmed offset spread.** The row threshold_after_trim needs the search to end within 12 mV of the reference, and the trim reaches about ±62 mV, so the untrimmed 3σ offset must stay near 30 mV. The first cut has σ = 41 mV over 5 mismatch samples at tt (`comparator` bench, `--samples 5`). A 20-sample probe of matched pairs gave a gate-voltage σ of 45.6 mV for an nfet_01v8 of 0.5/0.25 um, 4.3 mV at 1/2 um and 1.6 mV at 2/4 um, and 9.9 mV for the pfet_01v8_lvt pair of 3/1 um. The small diode loads and output-stage mirrors, chosen for speed, set the spread.
+
+1. First cut: 0.5/0.25 um diode loads, push-pull output stage. σ 41 mV, delay 1.6 to 2.1 ns, 20 uA.
+2. Loads of 2/1 um, a wider pair and a 2/0.5 um second stage: σ about 20 mV over 5 samples, delay 1.73 and 1.89 ns, 32 uA, and +10.4 mV at code 16. Cross-coupled positive-feedback loads latched on the way (the losing node fell to ground and took 8 ns to recover), and a current-mirror load with a common-source second stage took 3.6 to 4.9 ns. The LVT pair's sources sit at 0.85 to 0.9 V at tt, which leaves the loads about 0.7 V of gate voltage. Not adopted, because it is not better on every count.
+
 **Trim current mirrored into the output.** The DAC's common current flowed through the loads and was mirrored three times into the output stage. Constant sinks on each load now remove it.
 
 ## Sink DAC

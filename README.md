@@ -1,0 +1,77 @@
+# Pegtrim
+
+Pegtrim is one channel of a regulating rectifier in SKY130 for the wireless-power chip of a multichannel neurostimulator implant. It takes a half-wave rectified 13.56 MHz input and gives the channel's stimulation current sink a supply that follows the load. A phase-controlled PMOS switch conducts in each input cycle only as long as the sink's headroom (`sense`) is below a 350 mV reference, so the output settles at about Vref + I·R for whatever electrode load is connected, and no divider of the output is needed. At power-good the channel trims its own headroom comparator offset with a 5-bit successive-approximation search before it starts to regulate.
+
+The design follows the regulating rectifier of *Autonomous Output Supply Scaling for Efficient Multichannel Electrical Stimulation* (Varkevisser et al., IEEE Transactions on Biomedical Circuits and Systems), Sections II and III.
+
+## Block diagram
+
+```
+ vin (half-wave 13.56 MHz, 50 ohm source)
+  |
+  +---------------------------+
+  |                           |
+ [rect_switch] ---vmax---> [crossing_comparator] --window--+
+  Mp, bulk pair, vmax cap                                  |
+  |   ^ gate                                               v
+  |   +------------------------------------------- [gate_driver]
+  |                                                 active AND demand,
+ vout --- [output_cap] 100 pF                       level shifter, chain
+  |                                                        ^ demand
+ load R                                                    |
+  |                                        [headroom_comparator] <-- vref, cal
+ sense ----------------------------------------+      ^ loadp, loadn
+  |                                                   |
+ [sink_dac] <-- iref, code[4:0], stim AND done   [offset_trim] <-- trim[4:0]
+
+ [trim_cal] SystemVerilog: clk 2 MHz, pgood, cmp (= demand) -> trim[4:0], cal, done
+```
+
+| Block | File | Function |
+|---|---|---|
+| `rect_switch` | `cells/rect_switch.sp` | 5 V PMOS switch Mp, bulk switching to the higher of `vin` and `vout` (`vmax`), 1 pF `vmax` decoupling to `vout` |
+| `gate_driver` | `cells/gate_driver.sp` | AND of `active` and `demand`, cross-coupled 5 V level shifter, NAND with `window`, tapered chain on `vmax` |
+| `crossing_comparator` | `cells/crossing_comparator.sp` | Common-gate comparator that reports `vin` > `vout`, supplied from `vin` and `vout` |
+| `headroom_comparator` | `cells/headroom_comparator.sp` | Continuous-time comparator with about 3 mV hysteresis, LVT PMOS pair behind 5 V pass devices |
+| `offset_trim` | `cells/offset_trim.sp` | 5-bit current DAC steered between the comparator's loads, about 4 mV per step |
+| `sink_dac` | `cells/sink_dac.sp` | 5-bit stimulation sink, 30 uA + code·65/31 uA, and the `iref` reference diode (`nbias`) |
+| `output_cap` | `cells/output_cap.sp` | 100 pF MIM output capacitor |
+| `pegtrim_channel` | `cells/pegtrim_channel.sp` | Channel top, with the kit standard cells between the logic and the analog blocks |
+| `trim_cal` | `rtl/trim_cal.sv` | Calibration logic, co-simulated in ngspice through d_cosim with Icarus |
+
+## Ports of `pegtrim_channel`
+
+| Port | Direction | Range | Description |
+|---|---|---|---|
+| `vin` | power in | 0 to 5.5 V | Half-wave rectified input, 4.5 to 5.5 V peak through 50 ohm |
+| `vout` | power out | 0 to 5.5 V | Regulated output, top of the load |
+| `sense` | analog in | 0 to 5.5 V | Bottom of the load, sink drain and comparator input |
+| `vref` | analog in | 350 mV | Headroom reference |
+| `iref` | analog in | 10 uA | Reference current of the sink and the bias |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V | Control supply and ground |
+| `en`, `stim` | logic in | `vdd` | Regulation enable and sink enable |
+| `code4` to `code0` | logic in | `vdd` | Sink current code |
+| `trim4` to `trim0`, `cal`, `done` | logic in | `vdd` | From `trim_cal` |
+| `demand` | logic out | `vdd` | Comparator output, the `cmp` input of `trim_cal` |
+
+## Results at tt
+
+RESULTS_TABLE
+
+## Running it
+
+The kit, ngspice 45, Icarus Verilog and the sign-off command `signoff` must be installed (`signoff` is a tool that the project needs, not part of it). Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending`.
+
+Run the main job, the `channel` bench at tt, which prints its figures:
+
+    make channel
+
+Run the tests (pytest on the measurements, then `signoff run` on each configuration in `signoff/`):
+
+    make check
+
+`make tables` rebuilds the device tables in `pegtrim/tables/`, and `make review` runs the design-review cases into `build/review/`.
+
+## Documents
+
+`doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.md` keeps the failures met during design, with their causes and fixes. `signoff/pending` lists every row that is not met yet and every part that is not built yet.
