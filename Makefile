@@ -6,7 +6,7 @@ CONFIG := signoff/pegtrim.toml
 
 RTL_OUT := build/rtl/trim_cal
 
-.PHONY: all tables rtl test check channel signoff review clean
+.PHONY: all tables rtl test check channel signoff review plots clean
 
 all: rtl tables
 
@@ -54,3 +54,7 @@ review: rtl
 	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at vdd_off=1 --out build/review/vdd_off | tee build/review/vdd_off.log
 	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tgap=14.51u --at gap=10u --out build/review/dr7 | tee build/review/dr7.log
 	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tdip=14.51u --out build/review/dr8 | tee build/review/dr8.log
+
+# plot of the last channel run at tt
+plots:
+	$(PYTHON) -m pegtrim.plot build/signoff/pegtrim.sim.channel/spec/channel/tt doc/channel_tt.png

@@ -17,7 +17,7 @@ set num_threads=1
 save v(sense) v(vout) i(vvdd) v(done)
 run
 let ivdd = -i(vvdd)
-wrdata channel.txt v(sense) ivdd
+wrdata channel.txt v(sense) ivdd v(vout)
 meas tran done_time when v(done)=0.9 rise=1
 let done_us = (done_time - 0.51e-6) * 1e6
 echo "done_us = $&done_us"

@@ -5,6 +5,11 @@ Power path testbench: rectifier switch, gate driver and crossing comparator
 .param period=73.746n
 .param demand_fall={4.25*period}
 
+* Integrate the off charge in the last cycle, well after demand falls. vmax
+* takes about ten cycles to settle at its held level once the switch stops.
+.param off_cycle=19
+.csparam cycle_time={period} last_cycle={off_cycle}
+
 * supplies and bias
 vvdd vdd 0 {vdd*(1-vdd_off)}
 vflag flag 0 {vdd_off}
@@ -28,18 +33,22 @@ xbufd demand_in 0 0 vdd vdd demand sky130_fd_sc_hd__buf_1
 vsw vout switch_out 0
 xsw vin switch_out gate vmax rect_switch
 xdrv active demand window gate vmax vdd 0 gate_driver
-xcmp vin vout vmax window nbias 0 crossing_comparator
+vcmpout vout comparator_out 0
+xcmp vin comparator_out vmax window nbias 0 crossing_comparator
 
 * Start the level shifter in its on state, so that the run without vdd
 * shows the latch leaving it.
 .ic v(xdrv.lsb)={vout_hold} v(xdrv.lsa)=0
 
-.save v(vin) v(vout) v(gate) v(vmax) v(window) v(demand) v(vdd) v(flag) i(vvout) i(vsw) i(vvdd)
+.save v(vin) v(vout) v(gate) v(vmax) v(window) v(demand) v(vdd) v(flag) i(vvout) i(vsw) i(vcmpout) i(vvdd)
 
 .control
 set num_threads=1
 option method=gear
-tran 10p 516.3n 0 20p
+let t_last = last_cycle * cycle_time
+let t_end = (last_cycle + 1) * cycle_time
+let t_stop = t_end + 0.1n
+tran 10p $&t_stop 0 20p
 
 let current = i(vvout)
 let forward = (current + abs(current)) / 2
@@ -51,7 +60,7 @@ let vin_over = v(vin) - v(vout)
 
 * report the run without vdd
 if v(flag)[0] > 0.5
-  meas tran gate_low min gate_margin from=73.746n to=516.3n
+  meas tran gate_low min gate_margin from=$&cycle_time to=$&t_end
   echo "gate_minus_vmax_v = $&gate_low"
   quit
 end
@@ -83,11 +92,25 @@ meas tran t_gate when gate_off=0 rise=1 td=$&t_demand
 let t_demand_off_ns = (t_gate - t_demand) * 1e9
 echo "t_demand_off_ns = $&t_demand_off_ns"
 
-* integrate switch charge with demand low
+* integrate charge into vout with demand low
 let switch_current = -i(vsw)
-meas tran qo integ switch_current from=442.48n to=516.22n
-let q_off_pc = qo * 1e12
+let comparator_current = -i(vcmpout)
+meas tran qo integ switch_current from=$&t_last to=$&t_end
+meas tran qc integ comparator_current from=$&t_last to=$&t_end
+let q_off_pc = (qo + qc) * 1e12
+let q_off_switch_pc = qo * 1e12
+let q_off_comparator_pc = qc * 1e12
 echo "q_off_pc = $&q_off_pc"
+echo "q_off_switch_pc = $&q_off_switch_pc"
+echo "q_off_comparator_pc = $&q_off_comparator_pc"
+
+* find the lowest vmax against both power nets
+let vmax_over_vout = v(vmax) - v(vout)
+let vmax_over_vin = v(vmax) - v(vin)
+meas tran vmax_low_vout min vmax_over_vout from=$&cycle_time to=$&t_end
+meas tran vmax_low_vin min vmax_over_vin from=$&cycle_time to=$&t_end
+echo "vmax_minus_vout_v = $&vmax_low_vout"
+echo "vmax_minus_vin_v = $&vmax_low_vin"
 
 * average the control supply current
 meas tran idd avg i(vvdd) from=73.746n to=442.48n

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 INPUT_PERIOD = 1 / 13.56e6
+CHANNEL_COLUMNS = ["sense", "ivdd", "vout"]
 
 
 class WaveformError(ValueError):
@@ -121,7 +122,7 @@ def report(name, value, unit=""):
 
 def channel_figures(folder, enable):
     """Figures of the channel bench: band of sense 10 to 15 us after enable."""
-    time, wave = read_wrdata(Path(folder) / "channel.txt", ["sense", "ivdd"])
+    time, wave = read_wrdata(Path(folder) / "channel.txt", CHANNEL_COLUMNS)
     low, high, _ = band(time, wave["sense"], enable + 10e-6, enable + 15e-6)
     report("sense_low_v", low)
     report("sense_high_v", high)

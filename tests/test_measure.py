@@ -93,7 +93,7 @@ def test_cut_line_fails():
 
 
 def test_channel_figures_print_every_figure(tmp_path, capsys):
-    (tmp_path / "channel.txt").write_text((CASES / "ripple.txt").read_text())
+    (tmp_path / "channel.txt").write_text((CASES / "channel.txt").read_text())
     measure.channel_figures(tmp_path, enable=-10e-6 + 2 * PERIOD)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["sense_low_v"].split()[0]) == pytest.approx(0.45, abs=1e-6)

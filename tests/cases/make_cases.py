@@ -33,6 +33,7 @@ def main():
     # edges of the pulse fall on sample points, so the trapezoid mean is 0.45 exactly
     ivdd = np.full_like(time, 20e-6)
     write("ripple.txt", time, [0.40 + pulse, ivdd])
+    write("channel.txt", time, [0.40 + pulse, ivdd, np.full_like(time, 3.2)])
 
     # band that rises: 0.35 V for cycles 0 to 39, then 0.45 V
     cycle = np.arange(len(time)) // POINTS_PER_CYCLE

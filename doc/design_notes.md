@@ -4,17 +4,22 @@ Each note gives a failure met during design, its cause and the fix. Figures come
 
 ## Rectifier switch and bulk pair
 
-**Charge pumped into vout with the switch off.** The budget of the architecture plan is at most 0.2 pC per cycle. The `power_path` bench with `demand` held low measures 0.75 pC at tt and 0.59 pC at fast_hot, and -0.12 pC at slow_cold. While the switch is off the `vin`-side bulk device charges the `vmax` capacitor from `vin`, and its bottom plate on `vout` passes that charge on. About C·(vin_peak − vout) per cycle reaches `vout`, so returning the capacitor to `vout` does not remove the pumping that the plan attributed to the well alone.
+**Charge pumped into vout with the switch off.** The budget of the architecture plan is at most 0.2 pC per cycle. With the plan's bulk pair (`vmax` = the higher of `vin` and `vout`) and 1 pF from `vmax` to `vout`, the `power_path` bench with `demand` held low measured 0.75 pC at tt and 0.59 pC at fast_hot, and the whole channel with `en` high and `stim` low let `vout` rise 0.83 V in 10 us at tt (`review_channel`). `vmax` swings between `vout` and the input peak in every cycle. The `vin`-side bulk device charges the `vmax` capacitor from `vin`, its bottom plate passes that charge into `vout`, and the `vout`-side device then returns `vmax` to `vout`. About C·(vin_peak − vout) reaches `vout` each cycle, so returning the capacitor to `vout` does not remove the pumping that the plan attributed to the well alone.
 
 1. `vout`-side bulk device W 10 um, L 0.5 um: 0.68 pC at fast_hot.
-2. W 0.42 um, L 8 um: 0.15, -0.04 and 0.10 pC at tt, slow_cold and fast_hot, which meets the budget. `vmax` then fell to 3.2 V at slow_cold, 0.7 V below `vout`, which forward-biases the switch's drain junction. Rejected.
+2. W 0.42 um, L 8 um: 0.15, -0.04 and 0.10 pC at tt, slow_cold and fast_hot. `vmax` then fell to 3.2 V at slow_cold, 0.7 V below `vout`, which forward-biases the switch's drain junction. Rejected.
 3. W 0.42 um, L 2 um: 0.33 pC at fast_hot, `vmax` 3.25 V at slow_cold. Rejected.
+4. Held `vmax`. Both bulk switches take their gate from `bulk_gate`, one diode drop below `vmax`, so each conducts only toward `vmax`, and `vmax` holds the input peak instead of falling back to `vout`. The `vmax` capacitor (now 2.9 pF to `vout`) only carries the 0.36 pC that a turn-off takes from the gate. On the way, a 1 pF reservoir let the turn-off pull `vmax` 0.19 V below `vout`, and the `vin` edge coupled through the wide `vin`-side device lifted `bulk_gate` until `vmax` stopped recharging, which a 0.52 pF capacitor from `bulk_gate` to `vmax` fixed. The pumped charge is now -0.17, -0.15 and -0.19 pC (tt, slow_cold, fast_hot; the negative sign is the comparator's 2.5 uA bias), net charge at slow_cold 11.5 pC, and `vout` falls 0.21 V in the 10 us gap at tt. Kept.
 
-The kept device is W 0.42 um at L 0.5 um (0.75 and 0.59 pC, `vmax` at most 0.40 V below `vout`). A smaller `vmax` capacitor, or a `vmax` that does not swing, is the next step. The loop absorbs this current as part of the load, so regulation is not affected while the sink draws more than about 10 uA.
+The held `vmax` changes the plan. The bulk switches need a bias and ground, so they sit in `crossing_comparator` beside its sinks, and `rect_switch` keeps Mp and the reservoir. This change has not been reviewed. It also leaves two open points. At a cold start with `vout` at 0 V, `vin` runs about 1 V above `vmax` for the first 3 to 5 input cycles (the plan's pair lagged by 0.92 V in the first cycle only), and at turn-off near the peak `vin` still rises 0.52 V (tt) and 0.63 V (fast_hot) above `vmax` (the plan's pair reached 1.01 and 0.78 V). Both forward-bias Mp's source junction, whose vertical PNP the MOS models do not show.
 
 **Slow window turn-on.** The first crossing comparator took 2.9 ns to turn on at slow_cold. The `vin` edge coupled through the input device's gate capacitance into the common gate and moved it by about 0.13 V. A 53 fF capacitor from the common gate to `vout` holds it, and the turn-on is now 2.46 ns.
 
 **Receiver threshold.** The common-gate output `detect` rises only to `vin`, which can sit up to 1.6 V below `vmax`. The first inverter is ratioed to a low threshold and the `vin`-side sink runs at 60 uA, which keeps the window turn-off within 2.5 ns (1.89 ns at slow_cold).
+
+## Headroom loop
+
+**Loop delay past 2.5 ns at slow_cold and fast_hot.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gives 2.42 ns at tt, 2.82 ns at slow_cold and 2.56 ns at fast_hot, against the plan's 2.5 ns at every corner. The comparator alone takes 1.87 to 2.08 ns of it. The channel still holds its band at every corner (highest one-cycle mean 0.406 V at slow_cold in run full1), so the overshoot margin covers the extra 0.3 ns for now. A faster comparator is tied to its offset spread, below.
 
 ## Headroom comparator and offset trim
 
