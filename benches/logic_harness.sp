@@ -13,7 +13,7 @@ xbcmp cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
 aadc [clk_buf pgood_buf cmp_buf] [clk_d pgood_d cmp_d] to_logic
 adac [trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d]
 + [trim4_b trim3_b trim2_b trim1_b trim0_b cal_b done_b] from_logic
-.model to_logic adc_bridge in_low=0.8 in_high=1.0 rise_delay=50p fall_delay=50p
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=100p t_fall=100p
 

@@ -56,7 +56,31 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 
 ## Results at tt
 
-RESULTS_TABLE
+The figures below come from the spec table of the run `signoff run signoff/pegtrim.toml -j 8 --out build/full2`, on the schematic (every block as transistors with estimated wire loads, and the calibration logic through d_cosim). No layout is drawn yet, so no figure is extracted. Rows that the specification judges at slow_cold alone give their worst figure there.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| regulation_typical, mean of `sense` 10 to 15 us after `en`, 95 uA into 30 kOhm | 0.30 to 0.55 V | 0.393 V | tt | met (schematic) |
+| regulation_low, lowest one-cycle mean | at least 0.30 V | 0.349 V | tt | met (schematic) |
+| regulation_high, highest one-cycle mean | at most 0.55 V | 0.425 V | tt | met (schematic) |
+| control_current, mean `vdd` current while regulating | at most 40 uA | 28.6 uA | tt | met (schematic) |
+| load_step_recovery, 50 uA from 30 to 70 kOhm after a 1 us gap | at most 5 us | 0.15 us | tt | met (schematic) |
+| output_efficiency_60u_50k | at least 80 % | 87.3 % | tt | met (schematic) |
+| output_efficiency_95u_30k | at least 80 % | 87.0 % | tt | met (schematic) |
+| total_efficiency, 60 uA into 50 kOhm (stretch) | at least 40 % | 33.5 % | tt | missed (schematic) |
+| threshold_after_trim, 20 samples at -20 C and 85 C | at most 12 mV | 6.2 mV worst | slow_cold | met (schematic) |
+| threshold_before_trim, the same at the reset code (stretch) | at most 12 mV | 17.5 mV worst | slow_cold | missed (schematic) |
+| calibration_time, `done` after `pgood` | at most 8 us | 5.99 us | tt | met (schematic) |
+| sink_full_scale, 20 samples (stretch) | at most 3 % | 3.29 % worst | tt | missed (schematic) |
+| model_agreement | at most 3 points | not built | tt | pending |
+| logic_bench, logic_reset | 0 | not built | tt | pending |
+| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | tt | pending |
+
+Every binding row that has a bench is also met at slow_cold and fast_hot in the same run. The sink's current at a `sense` of 0.35 V is 86 to 88 uA for a programmed 95 uA (`iload_ua` of the `efficiency` bench), because its compliance falls short of 0.25 V.
+
+![Start-up and regulation of the channel at tt](doc/channel_tt.png)
+
+The plot shows the `channel` run at tt of the same run, drawn with `python3 -m pegtrim.plot build/full2/spec/channel/tt doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us, `en` rises at 9.5 us, and the one-cycle means of `sense` stay inside the 0.30 to 0.55 V band.
 
 ## Running it
 

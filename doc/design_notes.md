@@ -19,7 +19,7 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 
 ## Headroom loop
 
-**Loop delay past 2.5 ns at slow_cold and fast_hot.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gives 2.42 ns at tt, 2.82 ns at slow_cold and 2.56 ns at fast_hot, against the plan's 2.5 ns at every corner. The comparator alone takes 1.87 to 2.08 ns of it. The channel still holds its band at every corner (highest one-cycle mean 0.406 V at slow_cold in run full1), so the overshoot margin covers the extra 0.3 ns for now. A faster comparator is tied to its offset spread, below.
+**Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. The channel still holds its band at every corner (highest one-cycle mean 0.432 V at fast_hot in run full2), so the overshoot margin covers the slower loop for now. The delay budget stays missed until the comparator is faster at the same offset spread.
 
 ## Headroom comparator and offset trim
 
@@ -31,8 +31,15 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 
 1. First cut: 0.5/0.25 um diode loads, push-pull output stage. σ 41 mV, delay 1.6 to 2.1 ns, 20 uA.
 2. Loads of 2/1 um, a wider pair and a 2/0.5 um second stage: σ about 20 mV over 5 samples, delay 1.73 and 1.89 ns, 32 uA, and +10.4 mV at code 16. Cross-coupled positive-feedback loads latched on the way (the losing node fell to ground and took 8 ns to recover), and a current-mirror load with a common-source second stage took 3.6 to 4.9 ns. The LVT pair's sources sit at 0.85 to 0.9 V at tt, which leaves the loads about 0.7 V of gate voltage. Not adopted, because it is not better on every count.
+3. LVT pair of 32/1 um, diode loads and mirrors of 2/1 um at 0.75 V, a 1:1 push-pull stage of 2/1 um n and 4/0.5 um p devices, 10 uA tail, output clamps from the tail and bias nodes so that the idle output stays off the rails, and a 60 nA hysteresis source at L 8 um. The trim's common current now stays in the loads, because sinks that removed it let the losing side collapse. σ 3.96 mV over 5 samples at tt. Over 40 samples at slow_cold (-20 C and 85 C) the residual after the search was 1.7 to 6.2 mV. The cost is speed: 2.31 and 2.42 ns at tt, up to 3.8 ns at slow_cold and 85 C, and 30.9 uA at tt. The output node sets the delay, because it must slew from near a rail with a current that grows as the pair's gm (about 57 uS in circuit, gm/ID near 11 with body effect) times the ramp. Kept, because the binding row needs the spread and the band holds with the slower loop.
 
-**Trim current mirrored into the output.** The DAC's common current flowed through the loads and was mirrored three times into the output stage. Constant sinks on each load now remove it.
+**Trim current mirrored into the output.** In the first cut the DAC's common current flowed through the loads and was mirrored three times into the output stage, so constant sinks on each load removed it. The third attempt has a 1:1 output stage and keeps the current in the loads, because with the sinks the losing load node collapsed to ground.
+
+**Hysteresis read differently by two benches.** The `calibration` bench reads 1.3 to 1.9 times the hysteresis of the `comparator` bench for the same design (4.95 against 3.37 mV for the first cut at slow_cold, -20 C). The benches differ in ramp rate (50 and 1 mV/us), in the source resistance of `vref` (1 and 10 kOhm) and in the driver of the trim bits. The cause is not found yet, and both figures are reported.
+
+## Calibration logic and its harness
+
+**Decisions one clock early.** Some calibration runs took their next decision one rising edge early when `demand` changed a few ns after a rising clock edge, and `done_us` read 5.49 us at slow_cold where 5.99 us was expected. The clock's analog-to-digital bridge had separate low and high thresholds (0.8 and 1.0 V), so a slow edge could pass through the unknown state, and Verilog counts 0 to X and X to 1 as two rising edges. Both thresholds are now at `vdd`/2, and `done_us` then read 5.99 us at all three corners (`calibration`, run full2 and the review runs).
 
 ## Sink DAC
 
