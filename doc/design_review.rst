@@ -44,7 +44,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - ``loop_delay``, 100 mV/ns ramp on ``sense`` to the switch gate at ``vmax`` - 1 V: 3.04 ns at tt, 3.69 ns at slow_cold and 2.95 ns at fast_hot (comparator alone 2.50, 2.94 and 2.48 ns). The comparator was made slower to meet the offset spread. ``channel`` (run full2): ``ivdd_avg_ua`` 28.6 uA at tt, and the highest one-cycle mean is 0.432 V at fast_hot, inside the band. Failed on the delay budget.
    * - DR-7
      - medium
-     - A ``vmax`` decoupling capacitor to ground dumps C·|Vtp| into ``vout`` once a cycle, and ``vout`` drifts up while ``stim`` is low. The switch's p+/n-well junction forms a vertical PNP to the substrate that the MOS models do not show.
+     - A ``vmax`` decoupling capacitor to ground dumps ``C·|Vtp|`` into ``vout`` once a cycle, and ``vout`` drifts up while ``stim`` is low. The switch's p+/n-well junction forms a vertical PNP to the substrate that the MOS models do not show.
      - About 1 pF from ``vmax`` to ``vout``, the ``vin``-side bulk device sized for 1 mA at Vsg = 1.5 V, guard rings around the switch and the bulk pair, and at most 0.2 pC per cycle pumped.
      - ``review_channel`` at tt with ``en`` high and ``stim`` low for 10 us: ``vout`` fell 0.21 V (the plan's bulk pair let it rise 0.83 V). ``power_path`` with ``demand`` low: -0.17, -0.15 and -0.19 pC per cycle at tt, slow_cold and fast_hot (the plan's pair gave 0.75, -0.12 and 0.59 pC). With ``vmax`` = the higher of ``vin`` and ``vout`` the capacitor passes C·(vin_peak - vout) from ``vin`` to ``vout`` in every cycle wherever it is returned, so ``vmax`` is now held near the input peak (design notes). This changes the plan and has not been reviewed. At turn-off ``vin`` still rises 0.52 V (tt) and 0.63 V (fast_hot) above ``vmax``, and the substrate current of that junction is not simulated. Passed on pumping, open on the junction.
    * - DR-8

@@ -21,6 +21,10 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 
 **Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. The channel still holds its band at every corner (highest one-cycle mean 0.432 V at fast_hot in run full2), so the overshoot margin covers the slower loop for now. The delay budget stays missed until the comparator is faster at the same offset spread.
 
+## Efficiency
+
+**Total efficiency below the stretch limit.** At 60 uA into 50 kOhm, tt, the `efficiency` bench of run full2 gives 33.5 % against a stretch limit of 40 %. Over the 14 measured cycles the `vin` pin takes 392 uW and `vdd` 52 uW, while the output takes 171 uW and the load 149 uW. The mean input current is 85 uA for a 55 uA load. The crossing comparator's 60 uA sink from `vin`, which runs while `vin` is above `vout`, and the 6 uA of the held `vmax` account for most of the difference, and the rest is the drop across Mp during conduction. A smaller sink slows the window turn-off, which the reverse-charge budget needs at slow_cold. No attempt has been made yet.
+
 ## Headroom comparator and offset trim
 
 **Input pair in triode.** The first cut used an LVT pair of 7/0.35 um on diode loads, and its Vsd was 0.07 V, so the delay was 4.7 ns. The pair was moved to moderate inversion at L 1 um, which leaves about 0.3 V across it and 0.45 V across the tail at slow_cold.
