@@ -1,5 +1,9 @@
 # Pegtrim build and checks
 
+# a failing run must not hide behind tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pegtrim.toml

@@ -11,8 +11,8 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
   |
   +---------------------------+
   |                           |
- [rect_switch] ---vmax---> [crossing_comparator] --window--+
-  Mp, bulk pair, vmax cap                                  |
+ [rect_switch] <--vmax--- [crossing_comparator] --window--+
+  Mp, vmax reservoir        bulk switches                  |
   |   ^ gate                                               v
   |   +------------------------------------------- [gate_driver]
   |                                                 active AND demand,
@@ -29,9 +29,9 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 
 | Block | File | Function |
 |---|---|---|
-| `rect_switch` | `cells/rect_switch.sp` | 5 V PMOS switch Mp, bulk switching to the higher of `vin` and `vout` (`vmax`), 1 pF `vmax` decoupling to `vout` |
+| `rect_switch` | `cells/rect_switch.sp` | 5 V PMOS switch Mp with its n-well on `vmax`, and a 2.9 pF `vmax` reservoir returned to `vout` |
 | `gate_driver` | `cells/gate_driver.sp` | AND of `active` and `demand`, cross-coupled 5 V level shifter, NAND with `window`, tapered chain on `vmax` |
-| `crossing_comparator` | `cells/crossing_comparator.sp` | Common-gate comparator that reports `vin` > `vout`, supplied from `vin` and `vout` |
+| `crossing_comparator` | `cells/crossing_comparator.sp` | Common-gate comparator that reports `vin` > `vout`, supplied from `vin` and `vout`, and the bulk switches that hold `vmax` near the input peak |
 | `headroom_comparator` | `cells/headroom_comparator.sp` | Continuous-time comparator with about 3 mV hysteresis, LVT PMOS pair behind 5 V pass devices |
 | `offset_trim` | `cells/offset_trim.sp` | 5-bit current DAC steered between the comparator's loads, about 4 mV per step |
 | `sink_dac` | `cells/sink_dac.sp` | 5-bit stimulation sink, 30 uA + code·65/31 uA, and the `iref` reference diode (`nbias`) |
@@ -98,4 +98,4 @@ Run the tests (pytest on the measurements, then `signoff run` on each configurat
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.md` keeps the failures met during design, with their causes and fixes. `signoff/pending` lists every row that is not met yet and every part that is not built yet.
+The design review in `doc/` keeps each finding of the review of the plan with the run that covers it, and the design notes beside it keep the failures met during design, with their causes and fixes. The pending list in `signoff/` names every row that is not met yet and every part that is not built yet.
