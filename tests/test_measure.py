@@ -16,7 +16,7 @@ def load(name, names=("sense",)):
 
 
 def test_cycle_mean_of_ripple():
-    time, wave = load("ripple.txt", ("sense", "ivdd"))
+    time, wave = load("channel.txt", measure.CHANNEL_COLUMNS)
     starts, means = measure.cycle_means(time, wave["sense"], 5 * PERIOD, 25 * PERIOD)
     assert len(means) == 20
     # a mean over the pulse alone (0.6) or of peak and floor halves (0.5) would be wrong
@@ -24,7 +24,7 @@ def test_cycle_mean_of_ripple():
 
 
 def test_cycle_means_are_aligned_to_input_period():
-    time, wave = load("ripple.txt", ("sense", "ivdd"))
+    time, wave = load("channel.txt", measure.CHANNEL_COLUMNS)
     starts, means = measure.cycle_means(time, wave["sense"], 5.5 * PERIOD, 25 * PERIOD)
     assert starts[0] == pytest.approx(6 * PERIOD)
     assert len(means) == 19
@@ -84,12 +84,12 @@ def test_missing_waveform_fails():
 
 def test_garbled_waveform_fails():
     with pytest.raises(measure.WaveformError):
-        load("garbled.txt", ("sense", "ivdd"))
+        load("garbled.txt", measure.CHANNEL_COLUMNS)
 
 
 def test_cut_line_fails():
     with pytest.raises(measure.WaveformError):
-        load("cut.txt", ("sense", "ivdd"))
+        load("cut.txt", measure.CHANNEL_COLUMNS)
 
 
 def test_channel_figures_print_every_figure(tmp_path, capsys):

@@ -32,7 +32,6 @@ def main():
     pulse = np.where(sample < POINTS_PER_CYCLE // 4, 0.2, 0.0)
     # edges of the pulse fall on sample points, so the trapezoid mean is 0.45 exactly
     ivdd = np.full_like(time, 20e-6)
-    write("ripple.txt", time, [0.40 + pulse, ivdd])
     write("channel.txt", time, [0.40 + pulse, ivdd, np.full_like(time, 3.2)])
 
     # band that rises: 0.35 V for cycles 0 to 39, then 0.45 V
@@ -52,15 +51,15 @@ def main():
                                    4.0 * ones, 100e-6 * ones, 1.8 * ones, 20e-6 * ones])
 
     # garbled: a value that is not a number
-    time = time_axis(80)
-    text = (HERE / "ripple.txt").read_text().splitlines()
-    text[10] = text[10].replace(text[10].split()[1], "nan-ish")
-    (HERE / "garbled.txt").write_text("\n".join(text[:50]) + "\n")
+    text = (HERE / "channel.txt").read_text().splitlines()[:50]
+    garbled = list(text)
+    garbled[10] = garbled[10].replace(garbled[10].split()[1], "nan-ish")
+    (HERE / "garbled.txt").write_text("\n".join(garbled) + "\n")
     print("wrote garbled.txt")
 
     # cut: a line that lost its last column
-    cut = text[:50]
-    cut[20] = " ".join(cut[20].split()[:3])
+    cut = list(text)
+    cut[20] = " ".join(cut[20].split()[:-1])
     (HERE / "cut.txt").write_text("\n".join(cut) + "\n")
     print("wrote cut.txt")
 
