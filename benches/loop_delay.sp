@@ -29,7 +29,7 @@ xcomparator sense vref cal demand loadp loadn nbias vdd 0 headroom_comparator
 xtrim trim4 trim_low trim_low trim_low trim_low loadp loadn nbias vdd 0 offset_trim
 xdriver active demand window gate vmax vdd 0 gate_driver
 xcrossing vin vout vmax window nbias 0 crossing_comparator
-xswitch vin vout gate vmax rect_switch
+xswitch vin vout gate vmax 0 rect_switch
 xbdemand demand 0 0 vdd vdd demand_out sky130_fd_sc_hd__buf_1
 
 .control

@@ -4,7 +4,7 @@
 + code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cal done demand
 
 * power path
-xswitch vin vout gate vmax rect_switch
+xswitch vin vout gate vmax vss rect_switch
 xcap vout vss output_cap
 xdriver active demand_core window gate vmax vdd vss gate_driver
 xcrossing vin vout vmax window nbias vss crossing_comparator
