@@ -21,6 +21,10 @@ vsense sense_source 0 pwl(0 {0.35 - span} 0.5u {0.35 - span} {0.5u + ramp} {0.35
 + {tsecond + 2 * ramp} {0.35 - span})
 rsense sense_source sense 1k
 
+* regulated output, quiet while the comparator is calibrated
+vvout vout_source 0 3.2
+rvout vout_source vout 1k
+
 * clock 2 MHz and power-good 10 ns after a rising edge
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclock clock_source clock 1k
@@ -33,7 +37,7 @@ vsinkdrain sink_drain 0 1
 
 * comparator, trim and logic
 xbufcal cal 0 0 vbench vbench cal_core sky130_fd_sc_hd__buf_1
-xcomparator sense vref cal_core demand loadp loadn nbias vdd 0 headroom_comparator
+xcomparator sense vout vref cal_core demand loadp loadn nbias vdd 0 headroom_comparator
 xtrim trim4 trim3 trim2 trim1 trim0 loadp loadn nbias vdd 0 offset_trim
 xlogic clock pgood demand trim4 trim3 trim2 trim1 trim0 cal done vbench 0 logic_harness
 

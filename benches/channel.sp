@@ -14,10 +14,11 @@ vloadmeter load_bottom sense 0
 
 .control
 set num_threads=1
-save v(sense) v(vout) i(vvdd) v(done)
+save v(sense) v(vout) i(vvdd) v(done) i(vloadmeter)
 run
 let ivdd = -i(vvdd)
-wrdata channel.txt v(sense) ivdd v(vout)
+let programmed = 0 * time + iprog
+wrdata channel.txt v(sense) ivdd v(vout) i(vloadmeter) programmed
 meas tran done_time when v(done)=0.9 rise=1
 let done_us = (done_time - 0.51e-6) * 1e6
 echo "done_us = $&done_us"

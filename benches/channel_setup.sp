@@ -55,6 +55,15 @@ rcode0 code0_source code0 1k
 * calibration logic
 xlogic clock pgood demand trim4 trim3 trim2 trim1 trim0 cal done vbench 0 logic_harness
 
+* programmed sink current, for the load-current figures
+.param iprog={30u + code * 65u / 31}
+.csparam iprog={iprog}
+
+* pads outside the IP: bond pad, ESD devices and electrode lead
+.param cpad_sense=2p cpad_vout=2p
+cpadsense sense 0 {cpad_sense}
+cpadvout vout 0 {cpad_vout}
+
 * channel
 xchannel vin_pin vout sense vref iref_pin vdd 0 en stim code4 code3 code2 code1 code0
 + trim4 trim3 trim2 trim1 trim0 cal done demand pegtrim_channel

@@ -18,6 +18,10 @@ xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=2 ad=0.5
 vref_source vref_drive 0 {vref_level}
 rref vref_drive vref 10k
 
+* Regulated output, held
+vout_source vout_drive 0 3.2
+rout vout_drive vout 1k
+
 * Sense ramps
 * Ramp slowly up and down at 1 mV/us, then at 100 mV/ns, then hold the pin at 5 V for calibration.
 vsense_source sense_drive 0 pwl(
@@ -51,7 +55,7 @@ xbuf0 bit0_drive vss vss vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_1
 xbuf_cal cal_drive vss vss vdd_bench vdd_bench cal sky130_fd_sc_hd__buf_1
 
 * Device under test
-xcomparator sense vref cal demand loadp loadn nbias vdd vss headroom_comparator
+xcomparator sense vout vref cal demand loadp loadn nbias vdd vss headroom_comparator
 xtrim trim4 trim3 trim2 trim1 trim0 loadp loadn nbias vdd vss offset_trim
 
 * Channel load on demand

@@ -19,6 +19,7 @@ save v(vout) v(sense) i(vloadmeter) v(vin_pin) i(vinmeter) v(vdd) i(vvdd)
 run
 let iin = i(vinmeter)
 let ivdd = -i(vvdd)
-wrdata efficiency.txt v(vout) v(sense) i(vloadmeter) v(vin_pin) iin v(vdd) ivdd
+let programmed = 0 * time + iprog
+wrdata efficiency.txt v(vout) v(sense) i(vloadmeter) v(vin_pin) iin v(vdd) ivdd programmed
 .endc
 .end

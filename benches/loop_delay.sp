@@ -8,10 +8,9 @@ rvref vref_source vref 1k
 xsink sink_drain iref nbias 0 0 0 0 0 0 vdd 0 sink_dac
 vsinkdrain sink_drain 0 1
 
-* input at its peak and output held, so that window is high
+* input at its peak, so that window is high
 vvin vin_source 0 {vin_peak}
 rvin vin_source vin 50
-vvout vout 0 3.9
 
 * trim code 16 and cal low through kit buffers
 vhigh high 0 {vdd}
@@ -20,14 +19,16 @@ xbtrim0 0 0 0 vdd vdd trim_low sky130_fd_sc_hd__buf_1
 xbcal 0 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
 xbactive high 0 0 vdd vdd active sky130_fd_sc_hd__buf_1
 
-* sense ramps up through the threshold at 100 mV/ns, holds, then ramps down
+* Ramp vout and sense together at 100 mV/ns through the threshold, as a top-up
+* and the sink's discharge move them, then back down
+vvout vout 0 pwl(0 3.8 20n 3.8 22n 4.0 60n 4.0 62n 3.8)
 vsense sense_source 0 pwl(0 0.25 20n 0.25 22n 0.45 60n 0.45 62n 0.25)
 rsense sense_source sense 1k
 
 * loop: comparator, trim, driver, switch
-xcomparator sense vref cal demand loadp loadn nbias vdd 0 headroom_comparator
+xcomparator sense vout vref cal demand loadp loadn nbias vdd 0 headroom_comparator
 xtrim trim4 trim_low trim_low trim_low trim_low loadp loadn nbias vdd 0 offset_trim
-xdriver active demand window gate vmax vdd 0 gate_driver
+xdriver active demand window gate vin vmax nbias vdd 0 gate_driver
 xcrossing vin vout vmax window nbias 0 crossing_comparator
 xswitch vin vout gate vmax 0 rect_switch
 xbdemand demand 0 0 vdd vdd demand_out sky130_fd_sc_hd__buf_1

@@ -32,7 +32,7 @@ xbufd demand_in 0 0 vdd vdd demand sky130_fd_sc_hd__buf_1
 * power path
 vsw vout switch_out 0
 xsw vin switch_out gate vmax 0 rect_switch
-xdrv active demand window gate vmax vdd 0 gate_driver
+xdrv active demand window gate vin vmax nbias vdd 0 gate_driver
 vcmpout vout comparator_out 0
 xcmp vin comparator_out vmax window nbias 0 crossing_comparator
 

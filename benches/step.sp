@@ -20,8 +20,9 @@ vloadmeter load_bottom sense 0
 
 .control
 set num_threads=1
-save v(sense)
+save v(sense) i(vloadmeter)
 run
-wrdata step.txt v(sense)
+let programmed = 0 * time + iprog
+wrdata step.txt v(sense) i(vloadmeter) programmed
 .endc
 .end

@@ -1,6 +1,6 @@
 * Headroom comparator
 
-.subckt headroom_comparator sense vref cal demand loadp loadn nbias vdd vss
+.subckt headroom_comparator sense vout vref cal demand loadp loadn nbias vdd vss
 
 * Invert the calibration select
 xcal_inv cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
@@ -8,8 +8,16 @@ xcal_inv cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
 * Pass the inputs through 5 V devices
 * Only these devices see the sense pin, which sits at 5 V before the output is regulated.
 * The reference side keeps its gate on vdd so that both sides match while cal is low.
-xpass_sense sense cal_b sense_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ switch, keeps its RC with the pair gate near 0.1 ns
+xpass_sense sense cal_b sense_pass vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ switch, a few kOhm beside xfeed_r
 xpass_ref vref vdd ref_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ copy of xpass_sense
+
+* Feed vout forward to the pair
+* The sense pad's capacitance makes sense follow a top-up of vout with the load's
+* time constant (60 to 140 ns), so the pair sees each top-up late. xfeed_c passes a
+* fast rise of vout straight to the pair, and xfeed_r hands the input back to sense
+* over a similar time constant. No current flows in xfeed_r, so it adds no offset.
+xfeed_c vout sense_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, four times the pair gate, so 80 % of a step reaches it
+xfeed_r sense_pass sense_in vss sky130_fd_pr__res_high_po w=0.35 l=78 $ 80 kOhm, 100 ns with xfeed_c and the pair gate
 
 * Tie the inputs during calibration
 xtie sense_in cal ref_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no DC current
@@ -63,6 +71,7 @@ xhyst_n loadn demand hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 cw_sense sense vss 3f $ estimated wire load
 cw_vref vref vss 3f $ estimated wire load
 cw_sense_in sense_in vss 3f $ estimated wire load
+cw_sense_pass sense_pass vss 2f $ estimated wire load
 cw_ref_in ref_in vss 3f $ estimated wire load
 cw_tail tail vss 3f $ estimated wire load
 cw_loadp loadp vss 4f $ estimated wire load

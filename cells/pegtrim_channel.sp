@@ -6,11 +6,11 @@
 * power path
 xswitch vin vout gate vmax vss rect_switch
 xcap vout vss output_cap
-xdriver active demand_core window gate vmax vdd vss gate_driver
+xdriver active demand_core window gate vin vmax nbias vdd vss gate_driver
 xcrossing vin vout vmax window nbias vss crossing_comparator
 
 * headroom loop
-xcomparator sense vref cal_core demand_core loadp loadn nbias vdd vss headroom_comparator
+xcomparator sense vout vref cal_core demand_core loadp loadn nbias vdd vss headroom_comparator
 xtrim trim_core4 trim_core3 trim_core2 trim_core1 trim_core0 loadp loadn nbias vdd vss offset_trim
 xsink sense iref nbias code_core4 code_core3 code_core2 code_core1 code_core0 sink_on vdd vss sink_dac
 

@@ -13,7 +13,12 @@ from pathlib import Path
 import numpy as np
 
 INPUT_PERIOD = 1 / 13.56e6
-CHANNEL_COLUMNS = ["sense", "ivdd", "vout"]
+CHANNEL_COLUMNS = ["sense", "ivdd", "vout", "iload", "programmed"]
+STEP_COLUMNS = ["sense", "iload", "programmed"]
+EFFICIENCY_COLUMNS = ["vout", "sense", "iload", "vin", "iin", "vdd", "ivdd", "programmed"]
+
+# output capacitor and the vout pad at nominal, for the stored-charge correction
+OUTPUT_CAPACITANCE = 102e-12
 
 
 class WaveformError(ValueError):
@@ -77,6 +82,12 @@ def cycle_starts(start, stop, period=INPUT_PERIOD):
     return [k * period for k in range(first, last + 1)]
 
 
+def cycle_window(start, cycles, period=INPUT_PERIOD):
+    """First cycle boundary at or after start, and the end of that many whole cycles."""
+    first = cycle_starts(start, start + period * (cycles + 1), period)[0]
+    return first, first + cycles * period
+
+
 def cycle_means(time, values, start, stop, period=INPUT_PERIOD):
     """Start time and mean of every whole input cycle inside the window."""
     starts = cycle_starts(start, stop, period)
@@ -106,14 +117,34 @@ def efficiency(time, vout, sense, iload, vin, iin, vdd, ivdd, start, cycles, per
 
     iload is the current from vout through the load into sense, iin the current
     into the vin pin and ivdd the current drawn from the control supply."""
-    first = cycle_starts(start, start + period * (cycles + 1), period)[0]
-    stop = first + cycles * period
+    first, stop = cycle_window(start, cycles, period)
     load_power = mean(time, (vout - sense) * iload, first, stop)
     output_power = mean(time, vout * iload, first, stop)
     input_power = mean(time, vin * iin, first, stop) + mean(time, vdd * ivdd, first, stop)
     if output_power <= 0 or input_power <= 0:
         raise WaveformError("the output or input power is not positive")
     return 100 * load_power / output_power, 100 * load_power / input_power, mean(time, iload, first, stop)
+
+
+def current_error_pct(time, iload, programmed, start, stop, period=INPUT_PERIOD):
+    """Distance of the mean load current from the programmed sink current, in percent,
+    over the whole input cycles inside the window."""
+    starts = cycle_starts(start, stop, period)
+    start, stop = starts[0], starts[-1] + period
+    target = mean(time, programmed, start, stop)
+    if target <= 0:
+        raise WaveformError("the programmed current is not positive")
+    return 100 * abs(mean(time, iload, start, stop) - target) / target
+
+
+def overhead(time, vout, iload, iin, start, cycles, capacitance=OUTPUT_CAPACITANCE, period=INPUT_PERIOD):
+    """Mean input current that does not reach the load over whole input cycles from start.
+
+    The charge that the output capacitance gains over the window is counted as
+    delivered, so a window that ends higher on the ripple is not read as a loss."""
+    first, stop = cycle_window(start, cycles, period)
+    stored = capacitance * (np.interp(stop, time, vout) - np.interp(first, time, vout))
+    return mean(time, iin, first, stop) - mean(time, iload, first, stop) - stored / (stop - first)
 
 
 def report(name, value, unit=""):
@@ -128,20 +159,28 @@ def channel_figures(folder, enable):
     report("sense_high_v", high)
     report("sense_mean_v", mean(time, wave["sense"], enable + 10e-6, enable + 15e-6))
     report("ivdd_avg_ua", 1e6 * mean(time, wave["ivdd"], enable + 10e-6, enable + 15e-6))
+    report("iload_error_pct", current_error_pct(time, wave["iload"], wave["programmed"],
+                                                enable + 10e-6, enable + 15e-6))
 
 
 def step_figures(folder, release, stop):
-    time, wave = read_wrdata(Path(folder) / "step.txt", ["sense"])
+    """Recovery after the gap, and the load current from 1 us after it."""
+    time, wave = read_wrdata(Path(folder) / "step.txt", STEP_COLUMNS)
     report("recover_us", 1e6 * recovery_time(time, wave["sense"], release, stop, 0.30, 0.55))
+    report("iload_error_pct", current_error_pct(time, wave["iload"], wave["programmed"],
+                                                release + 1e-6, stop))
 
 
 def efficiency_figures(folder, start, cycles):
-    names = ["vout", "sense", "iload", "vin", "iin", "vdd", "ivdd"]
-    time, wave = read_wrdata(Path(folder) / "efficiency.txt", names)
+    time, wave = read_wrdata(Path(folder) / "efficiency.txt", EFFICIENCY_COLUMNS)
+    names = EFFICIENCY_COLUMNS[:-1]
     output_pct, total_pct, iload = efficiency(time, *(wave[n] for n in names), start, cycles)
+    first, stop = cycle_window(start, cycles)
     report("output_pct", output_pct)
     report("total_pct", total_pct)
     report("iload_ua", 1e6 * iload)
+    report("iload_error_pct", current_error_pct(time, wave["iload"], wave["programmed"], first, stop))
+    report("overhead_ua", 1e6 * overhead(time, wave["vout"], wave["iload"], wave["iin"], start, cycles))
 
 
 def main(argv):

@@ -60,8 +60,8 @@ def test_recovery_already_in_band():
 
 
 def test_efficiency_of_known_powers():
-    names = ("vout", "sense", "iload", "vin", "iin", "vdd", "ivdd")
-    time, wave = load("efficiency.txt", names)
+    names = measure.EFFICIENCY_COLUMNS[:-1]
+    time, wave = load("efficiency.txt", measure.EFFICIENCY_COLUMNS)
     output_pct, total_pct, iload = measure.efficiency(
         time, *(wave[n] for n in names), 2 * PERIOD, 14)
     # load power 2.85 V * 95 uA; output power 3.2 V * 95 uA; input 400 uW + 36 uW
@@ -71,10 +71,47 @@ def test_efficiency_of_known_powers():
 
 
 def test_efficiency_window_beyond_waveform_fails():
-    names = ("vout", "sense", "iload", "vin", "iin", "vdd", "ivdd")
-    time, wave = load("efficiency.txt", names)
+    names = measure.EFFICIENCY_COLUMNS[:-1]
+    time, wave = load("efficiency.txt", measure.EFFICIENCY_COLUMNS)
     with pytest.raises(measure.WaveformError):
         measure.efficiency(time, *(wave[n] for n in names), 10 * PERIOD, 14)
+
+
+def test_load_current_below_programmed():
+    time, wave = load("channel.txt", measure.CHANNEL_COLUMNS)
+    error = measure.current_error_pct(time, wave["iload"], wave["programmed"], 5 * PERIOD, 25 * PERIOD)
+    # the pulse counts a quarter of its height; reading its peak or floor would give 11 or 5 %
+    assert error == pytest.approx(2.0, rel=1e-6)
+
+
+def test_load_current_above_programmed():
+    time, wave = load("efficiency.txt", measure.EFFICIENCY_COLUMNS)
+    error = measure.current_error_pct(time, wave["iload"], wave["programmed"], 2 * PERIOD, 16 * PERIOD)
+    # against the programmed 90 uA, not against the measured 95 uA (5.3 %)
+    assert error == pytest.approx(100 * 5 / 90, rel=1e-9)
+
+
+def test_load_current_without_a_programmed_current_fails():
+    time = np.linspace(0, 10 * PERIOD, 201)
+    with pytest.raises(measure.WaveformError):
+        measure.current_error_pct(time, np.full_like(time, 95e-6), np.zeros_like(time), 0, 5 * PERIOD)
+
+
+def test_overhead_of_constant_currents():
+    time, wave = load("efficiency.txt", measure.EFFICIENCY_COLUMNS)
+    value = measure.overhead(time, wave["vout"], wave["iload"], wave["iin"], 2 * PERIOD, 14)
+    assert value == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_overhead_counts_charge_stored_in_the_output():
+    # vout rises 10 mV per cycle; the input carries the load, that charge and 4 uA more
+    time = np.linspace(0, 20 * PERIOD, 401)
+    vout = 3.2 + 0.01 * time / PERIOD
+    charging = measure.OUTPUT_CAPACITANCE * 0.01 / PERIOD
+    iload = np.full_like(time, 60e-6)
+    iin = iload + charging + 4e-6
+    value = measure.overhead(time, vout, iload, iin, 2 * PERIOD, 14)
+    assert value == pytest.approx(4e-6, rel=1e-6)
 
 
 def test_missing_waveform_fails():
@@ -99,3 +136,4 @@ def test_channel_figures_print_every_figure(tmp_path, capsys):
     assert float(printed["sense_low_v"].split()[0]) == pytest.approx(0.45, abs=1e-6)
     assert float(printed["sense_mean_v"].split()[0]) == pytest.approx(0.45, abs=1e-3)
     assert float(printed["ivdd_avg_ua"].split()[0]) == pytest.approx(20, rel=1e-6)
+    assert float(printed["iload_error_pct"].split()[0]) == pytest.approx(2.0, rel=1e-4)

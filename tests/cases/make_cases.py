@@ -32,7 +32,10 @@ def main():
     pulse = np.where(sample < POINTS_PER_CYCLE // 4, 0.2, 0.0)
     # edges of the pulse fall on sample points, so the trapezoid mean is 0.45 exactly
     ivdd = np.full_like(time, 20e-6)
-    write("channel.txt", time, [0.40 + pulse, ivdd, np.full_like(time, 3.2)])
+    # load current with the same pulse: mean 90 + 12.4 / 4 = 93.1 uA, 2 % below the programmed 95 uA
+    iload = 90e-6 + pulse / 0.2 * 12.4e-6
+    programmed = np.full_like(time, 95e-6)
+    write("channel.txt", time, [0.40 + pulse, ivdd, np.full_like(time, 3.2), iload, programmed])
 
     # band that rises: 0.35 V for cycles 0 to 39, then 0.45 V
     cycle = np.arange(len(time)) // POINTS_PER_CYCLE
@@ -44,11 +47,12 @@ def main():
     write("recover_low.txt", time, [np.where(cycle < 30, 0.25, 0.40)])
     write("never_settles.txt", time, [np.where(cycle < 79, 0.40, 0.60)])
 
-    # efficiency: vout 3.2 V, sense 0.35 V, 95 uA in the load; vin 4 V at 100 uA, vdd 1.8 V at 20 uA
+    # efficiency: vout 3.2 V, sense 0.35 V, 95 uA in the load for 90 uA programmed;
+    # vin 4 V at 100 uA, vdd 1.8 V at 20 uA
     time = time_axis(20)
     ones = np.ones_like(time)
     write("efficiency.txt", time, [3.2 * ones, 0.35 * ones, 95e-6 * ones,
-                                   4.0 * ones, 100e-6 * ones, 1.8 * ones, 20e-6 * ones])
+                                   4.0 * ones, 100e-6 * ones, 1.8 * ones, 20e-6 * ones, 90e-6 * ones])
 
     # garbled: a value that is not a number
     text = (HERE / "channel.txt").read_text().splitlines()[:50]
