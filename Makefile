@@ -10,7 +10,7 @@ CONFIG := signoff/pegtrim.toml
 
 RTL_OUT := build/rtl/trim_cal
 
-.PHONY: all tables rtl test check channel signoff review plots clean
+.PHONY: all tables rtl test check channel signoff review pads range power-up plots clean
 
 all: rtl tables
 
@@ -58,6 +58,27 @@ review: rtl
 	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at vdd_off=1 --out build/review/vdd_off | tee build/review/vdd_off.log
 	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tgap=14.51u --at gap=10u --out build/review/dr7 | tee build/review/dr7.log
 	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tdip=14.51u --out build/review/dr8 | tee build/review/dr8.log
+
+# pad on sense at 1, 2, 5 and 10 pF, highest one-cycle mean of each
+pads: rtl
+	mkdir -p build/review
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=95u --at rload=30k -j 8 --out build/review/pads_95u_30k | tee build/review/pads_95u_30k.log
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=50u --at rload=70k -j 8 --out build/review/pads_50u_70k | tee build/review/pads_50u_70k.log
+
+# operating range: band, output efficiency and load current at four load points
+RANGE_POINTS := 30u:30k 30u:70k 95u:30k 60u:70k
+range: rtl
+	mkdir -p build/review
+	for point in $(RANGE_POINTS); do \
+	  current=$${point%:*}; load=$${point#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) channel --corner tt,slow_cold,fast_hot --samples 0 --at iload=$$current --at rload=$$load -j 8 \
+	    --out build/review/range_$${current}_$${load} | tee build/review/range_$${current}_$${load}.log || exit 1; \
+	done
+
+# cold start at every corner: vmax, junction bias and device voltages
+power-up: rtl
+	mkdir -p build/review
+	$(SIGNOFF) sim $(REVIEW) power_up --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/power_up | tee build/review/power_up.log
 
 # plot of the last channel run at tt
 plots:

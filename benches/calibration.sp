@@ -1,9 +1,12 @@
 Headroom comparator calibration with trim_cal
 .include $ROOT/benches/logic_harness.sp
 
-* ramp and pgood times are repeated in the measures below
-.param span=0.15 ramp=6u
-.param tpgood=12.51u tsecond=20.5u
+* Ramp at 10 mV/us. The comparator takes some 15 ns to trip at a small
+* overdrive, so a faster ramp reads that delay as hysteresis (0.75 mV each way
+* at 50 mV/us).
+.param span=0.045 ramp=9u
+.param tpgood={0.51u + 2 * ramp} tsecond={tpgood + 8u}
+.csparam ramp={ramp} tpgood={tpgood} tsecond={tsecond}
 
 * supplies: vdd for the comparator, vbench for the bench drivers
 vvdd vdd 0 {vdd}
@@ -21,8 +24,10 @@ vsense sense_source 0 pwl(0 {0.35 - span} 0.5u {0.35 - span} {0.5u + ramp} {0.35
 + {tsecond + 2 * ramp} {0.35 - span})
 rsense sense_source sense 1k
 
-* regulated output, quiet while the comparator is calibrated
-vvout vout_source 0 3.2
+* Move vout with the sense ramps, 2.85 V above them, as the load does in the
+* channel. A held vout would read the feed-forward's 100 ns lag as threshold.
+vvout_offset vout_base 0 2.85
+evout vout_source vout_base sense_source 0 1
 rvout vout_source vout 1k
 
 * clock 2 MHz and power-good 10 ns after a rising edge
@@ -53,9 +58,16 @@ run
 let difference = v(sense) - v(vref)
 let code = 16 * (v(trim4) gt 0.9) + 8 * (v(trim3) gt 0.9) + 4 * (v(trim2) gt 0.9) + 2 * (v(trim1) gt 0.9) + (v(trim0) gt 0.9)
 
+* window edges of each ramp
+let first_top = 0.5e-6 + ramp
+let first_end = 0.5e-6 + 2 * ramp
+let second_top = tsecond + ramp
+let second_end = tsecond + 2 * ramp
+let code_time = tsecond - 0.1e-6
+
 * untrimmed trip points at the reset code
-meas tran t_rise_before when v(demand)=0.9 fall=1 from=0.5u to=6.5u
-meas tran t_fall_before when v(demand)=0.9 rise=1 from=6.5u to=12.5u
+meas tran t_rise_before when v(demand)=0.9 fall=1 from=0.5u to=$&first_top
+meas tran t_fall_before when v(demand)=0.9 rise=1 from=$&first_top to=$&first_end
 meas tran rise_before find difference at=t_rise_before
 meas tran fall_before find difference at=t_fall_before
 let untrimmed_mv = 1000 * max(abs(rise_before), abs(fall_before))
@@ -63,13 +75,13 @@ echo "untrimmed_mv = $&untrimmed_mv"
 
 * calibration
 meas tran t_done when v(done)=0.9 rise=1
-let done_us = (t_done - 12.51e-6) * 1e6
+let done_us = (t_done - tpgood) * 1e6
 echo "done_us = $&done_us"
-meas tran trim_code find code at=20.4u
+meas tran trim_code find code at=$&code_time
 
 * trip points after calibration
-meas tran t_rise_after when v(demand)=0.9 fall=1 from=20.5u to=26.5u
-meas tran t_fall_after when v(demand)=0.9 rise=1 from=26.5u to=32.5u
+meas tran t_rise_after when v(demand)=0.9 fall=1 from=$&tsecond to=$&second_top
+meas tran t_fall_after when v(demand)=0.9 rise=1 from=$&second_top to=$&second_end
 meas tran rise_after find difference at=t_rise_after
 meas tran fall_after find difference at=t_fall_after
 let residual_mv = 1000 * max(abs(rise_after), abs(fall_after))

@@ -18,8 +18,9 @@ xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=2 ad=0.5
 vref_source vref_drive 0 {vref_level}
 rref vref_drive vref 10k
 
-* Regulated output, held
-vout_source vout_drive 0 3.2
+* Regulated output, 2.85 V above the sense ramps as the load holds it
+vout_offset vout_base 0 2.85
+eout vout_drive vout_base sense_drive 0 1
 rout vout_drive vout 1k
 
 * Sense ramps

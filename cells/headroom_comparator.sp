@@ -61,7 +61,7 @@ xout_inv out_b vss vss vdd vdd demand sky130_fd_sc_hd__inv_1
 * Steer about 60 nA into the load on the sense side while demand is high.
 * Both switches follow demand, because switching one of them from the output node early
 * leaves the current on neither side and cuts the hysteresis.
-xhyst hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 8 is outside the table, sized from the measured hysteresis
+xhyst hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 7 is outside the table, sized for 2 to 4 mV of hysteresis in the comparator and calibration benches at every corner
 xsteer_inv_n demand_b demand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size
 xsteer_inv_p demand_b demand vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size
 xhyst_p loadp demand_b hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size

@@ -119,11 +119,19 @@ def efficiency(time, vout, sense, iload, vin, iin, vdd, ivdd, start, cycles, per
     into the vin pin and ivdd the current drawn from the control supply."""
     first, stop = cycle_window(start, cycles, period)
     load_power = mean(time, (vout - sense) * iload, first, stop)
-    output_power = mean(time, vout * iload, first, stop)
     input_power = mean(time, vin * iin, first, stop) + mean(time, vdd * ivdd, first, stop)
-    if output_power <= 0 or input_power <= 0:
-        raise WaveformError("the output or input power is not positive")
-    return 100 * load_power / output_power, 100 * load_power / input_power, mean(time, iload, first, stop)
+    if input_power <= 0:
+        raise WaveformError("the input power is not positive")
+    return (output_efficiency(time, vout, sense, iload, first, stop),
+            100 * load_power / input_power, mean(time, iload, first, stop))
+
+
+def output_efficiency(time, vout, sense, iload, start, stop):
+    """Load power over output power, in percent."""
+    output_power = mean(time, vout * iload, start, stop)
+    if output_power <= 0:
+        raise WaveformError("the output power is not positive")
+    return 100 * mean(time, (vout - sense) * iload, start, stop) / output_power
 
 
 def current_error_pct(time, iload, programmed, start, stop, period=INPUT_PERIOD):
@@ -161,6 +169,8 @@ def channel_figures(folder, enable):
     report("ivdd_avg_ua", 1e6 * mean(time, wave["ivdd"], enable + 10e-6, enable + 15e-6))
     report("iload_error_pct", current_error_pct(time, wave["iload"], wave["programmed"],
                                                 enable + 10e-6, enable + 15e-6))
+    first, stop = cycle_window(enable + 10e-6, 67)
+    report("output_pct", output_efficiency(time, wave["vout"], wave["sense"], wave["iload"], first, stop))
 
 
 def step_figures(folder, release, stop):

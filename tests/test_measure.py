@@ -137,3 +137,7 @@ def test_channel_figures_print_every_figure(tmp_path, capsys):
     assert float(printed["sense_mean_v"].split()[0]) == pytest.approx(0.45, abs=1e-3)
     assert float(printed["ivdd_avg_ua"].split()[0]) == pytest.approx(20, rel=1e-6)
     assert float(printed["iload_error_pct"].split()[0]) == pytest.approx(2.0, rel=1e-4)
+    # The pulse carries a quarter of each cycle: 2.6 V at 102.4 uA, else 2.8 V at 90 uA.
+    # Load power 252 + (266.24 - 252) / 4 uW over an output power of 3.2 V * 93.1 uA.
+    load = 252e-6 + (266.24e-6 - 252e-6) / 4
+    assert float(printed["output_pct"].split()[0]) == pytest.approx(100 * load / (3.2 * 93.1e-6), rel=1e-5)

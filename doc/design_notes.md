@@ -19,6 +19,14 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 
 ## Headroom loop
 
+**Pad on sense.** With 2 pF on `sense` and on `vout` (the pad, its ESD devices and the electrode lead), `sense` follows each top-up of `vout` with the load's time constant, 60 ns at 30 kOhm and 140 ns at 70 kOhm, so the comparator saw each top-up about one input period late. The `channel` bench at tt (95 uA into 30 kOhm) then swung between one-cycle means of 0.345 and 0.541 V, with a top-up of about 0.35 V every 0.7 us. A capacitor across the load would carry the sink current after each gap, so the fix is inside the comparator. A 1 pF MIM from `vout` and an 80 kOhm poly resistor from the pass device now meet at the pair's gate (`sense_in`). A fast rise of `vout` reaches the pair at about 80 %, and the resistor hands the input back to `sense` over about 100 ns. When `vout` and `sense` move together, as they do while the sink discharges the output, the pair follows `sense` with no lag. The same run then read one-cycle means of 0.368 to 0.373 V, with a top-up of 0.125 V every second cycle.
+
+**Benches that hold vout.** The feed-forward makes the pair follow a change of `sense` alone with a 100 ns lag. The `loop_delay`, `comparator` and `calibration` benches held `vout` while they ramped `sense`, which no longer happens in the channel, and `loop_delay` found no edge. Each now moves `vout` with `sense`, 2.85 V or 3.55 V above it, as the load does.
+
+**Current limit.** The switch's on-current was set by its resistance alone, so at the lowest `vout` it was largest: 10.2 mA at `vout` = 1.25 V and fast_hot in the `power_path` bench. The turn-on edge of the gate driver now pulls the gate down through a 200 uA sink and a replica of the switch from `vin`, a 22nd of its width, so the gate sits one replica Vsg below `vin`. The peak current at `vout` = 1.25 V is now 5.5 mA at tt and 6.3 mA at fast_hot (replica at a 25th), and the net charge at slow_cold with `vout` held at 3.92 V is 10.8 pC against 11.5 pC before.
+
+**Level-shifter node above vmax.** The cold-start stress run at fast_hot found `lsb` 0.9 V above `vmax` for about 1 ns at the end of each window, and 5.85 V across the level shifter's NMOS. The series pair of the NAND had `lsb` on top, so its channel followed `offh` up when `window` fell and coupled into `lsb`, which only a weak PMOS holds. `window` is now on top of the stack, and the `lsb` device keeps the middle node at `vss`.
+
 **Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. The channel still holds its band at every corner (highest one-cycle mean 0.432 V at fast_hot in run full2), so the overshoot margin covers the slower loop for now. The delay budget stays missed until the comparator is faster at the same offset spread.
 
 ## Efficiency
@@ -39,7 +47,7 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 
 **Trim current mirrored into the output.** In the first cut the DAC's common current flowed through the loads and was mirrored three times into the output stage, so constant sinks on each load removed it. The third attempt has a 1:1 output stage and keeps the current in the loads, because with the sinks the losing load node collapsed to ground.
 
-**Hysteresis read differently by two benches.** The `calibration` bench reads 1.3 to 1.9 times the hysteresis of the `comparator` bench for the same design (4.95 against 3.37 mV for the first cut at slow_cold, -20 C). The benches differ in ramp rate (50 and 1 mV/us), in the source resistance of `vref` (1 and 10 kOhm) and in the driver of the trim bits. The cause is not found yet, and both figures are reported.
+**Hysteresis read differently by two benches.** The `calibration` bench read 1.3 to 1.9 times the hysteresis of the `comparator` bench for the same design (4.95 against 3.37 mV for the first cut at slow_cold, -20 C). The cause is the ramp rate, 50 mV/us against 1 mV/us. Near its threshold the comparator takes about 15 ns to trip, so a fast ramp carries each trip point 0.75 mV further, which reads as 1.5 mV more hysteresis. At tt the two benches read 3.73 and 2.21 mV, with both trip points moved by 0.7 to 0.8 mV in opposite directions. The `calibration` bench now ramps at 10 mV/us over ±45 mV and reads 2.52 mV against 2.21 mV. At slow_cold and 85 C the `comparator` bench then read 1.97 mV, below the 2 mV that the calibration budget assumes, so the hysteresis source was shortened from L 8 to L 7 um.
 
 ## Calibration logic and its harness
 
