@@ -33,14 +33,16 @@ xbufd demand_in 0 0 vdd vdd demand sky130_fd_sc_hd__buf_1
 vsw vout switch_out 0
 xsw vin switch_out gate vmax 0 rect_switch
 xdrv active demand window gate vin vmax nbias vdd 0 gate_driver
+vcmpin vin comparator_in 0
 vcmpout vout comparator_out 0
-xcmp vin comparator_out vmax window nbias 0 crossing_comparator
+vcmpvmax comparator_vmax vmax 0
+xcmp comparator_in comparator_out comparator_vmax window nbias 0 crossing_comparator
 
 * Start the level shifter in its on state, so that the run without vdd
 * shows the latch leaving it.
 .ic v(xdrv.lsb)={vout_hold} v(xdrv.lsa)=0
 
-.save v(vin) v(vout) v(gate) v(vmax) v(window) v(demand) v(vdd) v(flag) i(vvout) i(vsw) i(vcmpout) i(vvdd)
+.save v(vin) v(vout) v(gate) v(vmax) v(window) v(demand) v(vdd) v(flag) i(vvout) i(vsw) i(vcmpin) i(vcmpout) i(vcmpvmax) i(vvdd)
 
 .control
 set num_threads=1
@@ -111,6 +113,26 @@ meas tran vmax_low_vout min vmax_over_vout from=$&cycle_time to=$&t_end
 meas tran vmax_low_vin min vmax_over_vin from=$&cycle_time to=$&t_end
 echo "vmax_minus_vout_v = $&vmax_low_vout"
 echo "vmax_minus_vin_v = $&vmax_low_vin"
+
+* average the comparator's currents over the fourth cycle and the last
+meas tran iin_on avg i(vcmpin) from=221.24n to=294.98n
+meas tran iout_on avg i(vcmpout) from=221.24n to=294.98n
+meas tran ivmax_on avg i(vcmpvmax) from=221.24n to=294.98n
+meas tran iin_off avg i(vcmpin) from=$&t_last to=$&t_end
+meas tran iout_off avg i(vcmpout) from=$&t_last to=$&t_end
+meas tran ivmax_off avg i(vcmpvmax) from=$&t_last to=$&t_end
+let iin_ua = iin_on * 1e6
+let iout_ua = iout_on * 1e6
+let ivmax_ua = ivmax_on * 1e6
+let iin_idle_ua = iin_off * 1e6
+let iout_idle_ua = iout_off * 1e6
+let ivmax_idle_ua = ivmax_off * 1e6
+echo "iin_ua = $&iin_ua"
+echo "iout_ua = $&iout_ua"
+echo "ivmax_ua = $&ivmax_ua"
+echo "iin_idle_ua = $&iin_idle_ua"
+echo "iout_idle_ua = $&iout_idle_ua"
+echo "ivmax_idle_ua = $&ivmax_idle_ua"
 
 * average the control supply current
 meas tran idd avg i(vvdd) from=73.746n to=442.48n

@@ -3,7 +3,10 @@
 .subckt gate_driver active demand window gate vin vmax nbias vdd vss
 
 * combine enable and demand
-xnand active demand vss vss vdd vdd offb sky130_fd_sc_hd__nand2_1
+* Put demand on the top input (A). On the bottom input, with active low, each
+* fall of demand during calibration left the stack node floating at -0.2 V,
+* 2.2 V below the output.
+xnand demand active vss vss vdd vdd offb sky130_fd_sc_hd__nand2_1
 xinv offb vss vss vdd vdd on sky130_fd_sc_hd__inv_1
 
 * level shifter to vmax
