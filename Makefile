@@ -10,7 +10,7 @@ CONFIG := signoff/pegtrim.toml
 
 RTL_OUT := build/rtl/trim_cal
 
-.PHONY: all tables rtl test check channel signoff review plots clean
+.PHONY: all tables rtl layout test check channel signoff review plots clean
 
 all: rtl tables
 
@@ -25,6 +25,10 @@ $(RTL_OUT): rtl/trim_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn blocks, into build/gds/
+layout:
+	$(PYTHON) layout/core.py
+
 # measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +41,7 @@ channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # every configuration in signoff/
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -8,8 +8,8 @@ xcal_inv cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
 * Pass the inputs through 5 V devices
 * Only these devices see the sense pin, which sits at 5 V before the output is regulated.
 * The reference side keeps its gate on vdd so that both sides match while cal is low.
-xpass_sense sense cal_b sense_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ switch, keeps its RC with the pair gate near 0.1 ns
-xpass_ref vref vdd ref_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ copy of xpass_sense
+xpass_sense sense cal_b sense_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=2 as=2 pd=10 ps=10 $ switch, keeps its RC with the pair gate near 0.1 ns, drawn as two single fingers for the ABBA group
+xpass_ref vref vdd ref_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=2 as=2 pd=10 ps=10 $ copy of xpass_sense
 
 * Tie the inputs during calibration
 xtie sense_in cal ref_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no DC current
@@ -22,21 +22,21 @@ xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd
 
 * Input pair
 * Mismatch in this kit falls much faster with width than with length, so the pair is wide at L 1.
-xin_sense loadp sense_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 2.4 mV pair sigma in own probe, gm/ID 15 at L 1, pfet_01v8_lvt table
-xin_ref loadn ref_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ copy of xin_sense
+xin_sense loadp sense_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61 $ 2.4 mV pair sigma in own probe, gm/ID 15 at L 1, pfet_01v8_lvt table
+xin_ref loadn ref_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61 $ copy of xin_sense, the two share the nine tail columns
 
 * Diode loads
 * The loads and both n mirrors run at 0.75 V, the most that the pair drains allow. The high
 * current density keeps the output node small, and the low gm/ID keeps the mirror error small
 * at the input.
-xload_p loadp loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.3 uA with the trim current, gm/ID 10.9 at L 1, nfet_01v8 table
-xload_n loadn loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xload_p
+xload_p loadp loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ 7.3 uA with the trim current, gm/ID 10.9 at L 1, nfet_01v8 table
+xload_n loadn loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ copy of xload_p
 
 * Push-pull output, high while sense is below the threshold
-xout_n out loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xload_n, 1:1 for matching
-xmirror_n fold loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xout_n
-xmirror_p fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4.9 mV pair sigma in own probe, gm/ID 10.8 at L 0.5, pfet_01v8 table
-xout_p out fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of xmirror_p
+xout_n out loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ copy of xload_n, 1:1 for matching
+xmirror_n fold loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ copy of xout_n
+xmirror_p fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ 4.9 mV pair sigma in own probe, gm/ID 10.8 at L 0.5, pfet_01v8 table
+xout_p out fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmirror_p, ABBA with it, the inner drain
 
 * Clamp the output swing
 * The followers stop the idle output short of the rails, so that less of the delay is spent
@@ -58,23 +58,5 @@ xsteer_inv_n demand_b demand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 xsteer_inv_p demand_b demand vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size
 xhyst_p loadp demand_b hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
 xhyst_n loadn demand hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
-
-* Estimated wire loads
-cw_sense sense vss 3f $ estimated wire load
-cw_vref vref vss 3f $ estimated wire load
-cw_sense_in sense_in vss 3f $ estimated wire load
-cw_ref_in ref_in vss 3f $ estimated wire load
-cw_tail tail vss 3f $ estimated wire load
-cw_loadp loadp vss 4f $ estimated wire load
-cw_loadn loadn vss 4f $ estimated wire load
-cw_fold fold vss 2f $ estimated wire load
-cw_out out vss 2f $ estimated wire load
-cw_out_b out_b vss 1f $ estimated wire load
-cw_demand demand vss 3f $ estimated wire load
-cw_demand_b demand_b vss 1f $ estimated wire load
-cw_pbias pbias vss 2f $ estimated wire load
-cw_bias1 bias1 vss 0.5f $ estimated wire load
-cw_hyst hyst vss 1f $ estimated wire load
-cw_cal_b cal_b vss 1f $ estimated wire load
 
 .ends headroom_comparator

@@ -7,7 +7,7 @@ xref0 tref nbias ref1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 a
 xref1 ref1 nbias ref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ copy of xref0
 xref2 ref2 nbias ref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ copy of xref0
 xref3 ref3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ copy of xref0
-xref_diode tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=4 nf=4 ad=0.406 as=0.609 pd=3.96 ps=5.94 $ 0.1 uA units for 3.3 mV steps, L 4 is outside the table, set from the measured step
+xref_diode tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=4 nf=4 ad=0.812 as=0.812 pd=7.92 ps=7.92 $ 0.1 uA units for 3.3 mV steps, L 4 is outside the table, set from the measured step, drawn as four fingers in the unit array
 
 * Complement the trim bits
 xinv4 trim4 vss vss vdd vdd trim4_b sky130_fd_sc_hd__inv_1
@@ -67,18 +67,5 @@ xsteer1_p loadp trim1_b unit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xsteer1_n loadn trim1 unit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
 xsteer0_p loadp trim0_b unit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
 xsteer0_n loadn trim0 unit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
-
-* Estimated wire loads
-cw_tref tref vss 3f $ estimated wire load
-cw_ref1 ref1 vss 0.5f $ estimated wire load
-cw_ref2 ref2 vss 0.5f $ estimated wire load
-cw_ref3 ref3 vss 0.5f $ estimated wire load
-cw_unit4 unit4 vss 3f $ estimated wire load
-cw_unit3 unit3 vss 2.5f $ estimated wire load
-cw_unit2 unit2 vss 2f $ estimated wire load
-cw_unit1 unit1 vss 1.5f $ estimated wire load
-cw_unit0 unit0 vss 1f $ estimated wire load
-cw_loadp loadp vss 3f $ estimated wire load
-cw_loadn loadn vss 3f $ estimated wire load
 
 .ends offset_trim
