@@ -10,9 +10,9 @@ CONFIG := signoff/pegtrim.toml
 
 RTL_OUT := build/rtl/trim_cal
 
-.PHONY: all tables rtl test check channel signoff review pads range power-up crossings mismatch plots clean
+.PHONY: all tables rtl layout test check channel signoff review pads range power-up crossings mismatch plots clean
 
-all: rtl tables
+all: rtl tables layout
 
 # device tables at tt
 tables:
@@ -24,6 +24,10 @@ rtl: $(RTL_OUT)
 $(RTL_OUT): rtl/trim_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn blocks, into build/gds/
+layout:
+	$(PYTHON) layout/core.py
 
 # measurement tests
 test:
@@ -37,7 +41,7 @@ channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # every configuration in signoff/
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -8,8 +8,8 @@ xcal_inv cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
 * Pass the inputs through 5 V devices
 * Only these devices see the sense pin, which sits at 5 V before the output is regulated.
 * The reference side keeps its gate on vdd so that both sides match while cal is low.
-xpass_sense sense cal_b sense_pass vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ switch, a few kOhm beside xfeed_r
-xpass_ref vref vdd ref_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10 $ copy of xpass_sense
+xpass_sense sense cal_b sense_pass vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=2 as=2 pd=10 ps=10 $ switch, a few kOhm beside xfeed_r, drawn as two single fingers for the ABBA group
+xpass_ref vref vdd ref_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=2 as=2 pd=10 ps=10 $ copy of xpass_sense
 
 * Feed vout forward to the pair
 * The sense pad's capacitance makes sense follow a top-up of vout with the load's
@@ -30,21 +30,21 @@ xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd
 
 * Input pair
 * Mismatch in this kit falls much faster with width than with length, so the pair is wide at L 1.
-xin_sense loadp sense_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 2.4 mV pair sigma in own probe, gm/ID 15 at L 1, pfet_01v8_lvt table
-xin_ref loadn ref_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ copy of xin_sense
+xin_sense loadp sense_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61 $ 2.4 mV pair sigma in own probe, gm/ID 15 at L 1, pfet_01v8_lvt table
+xin_ref loadn ref_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61 $ copy of xin_sense, the two share the nine tail columns
 
 * Diode loads
 * The loads and both n mirrors run at 0.75 V, the most that the pair drains allow. The high
 * current density keeps the output node small, and the low gm/ID keeps the mirror error small
 * at the input.
-xload_p loadp loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.3 uA with the trim current, gm/ID 10.9 at L 1, nfet_01v8 table
-xload_n loadn loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xload_p
+xload_p loadp loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ 7.3 uA with the trim current, gm/ID 10.9 at L 1, nfet_01v8 table
+xload_n loadn loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ copy of xload_p
 
 * Push-pull output, high while sense is below the threshold
-xout_n out loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xload_n, 1:1 for matching
-xmirror_n fold loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xout_n
-xmirror_p fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4.9 mV pair sigma in own probe, gm/ID 10.8 at L 0.5, pfet_01v8 table
-xout_p out fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of xmirror_p
+xout_n out loadn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ copy of xload_n, 1:1 for matching
+xmirror_n fold loadp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ copy of xout_n
+xmirror_p fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ 4.9 mV pair sigma in own probe, gm/ID 10.8 at L 0.5, pfet_01v8 table
+xout_p out fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmirror_p, ABBA with it, the inner drain
 
 * Clamp the output swing
 * The followers stop the idle output short of the rails, so that less of the delay is spent
