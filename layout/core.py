@@ -1,5 +1,7 @@
 # Drawn core blocks
 
+import importlib
+import itertools
 import os
 import sys
 
@@ -580,10 +582,14 @@ def port_labels(block, trunk_x, spans, ports):
         block.label("met3", net, trunk_x[net], (low + high) / 2)
 
 
+# modules that place blocks, each with a BLOCKS table of name and build function
+MODULES = ("blocks",)
+
+
 def main():
     os.makedirs(OUT_DIR, exist_ok=True)
-    import blocks
-    for name, build in blocks.BLOCKS.items():
+    tables = [importlib.import_module(module).BLOCKS for module in MODULES]
+    for name, build in itertools.chain.from_iterable(table.items() for table in tables):
         library = gdstk.Library(name)
         block = Block(name, library)
         build(block)
