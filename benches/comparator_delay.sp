@@ -37,6 +37,11 @@ vsense_source sense_drive 0 pwl(
 + {7u+2*ramp} {vref_level-edge})
 rsense sense_drive sense 1k
 
+* Regulated output, 2.85 V above the sense ramps as the load holds it
+vout_offset vout_base 0 2.85
+eout vout_drive vout_base sense_drive 0 1
+rout vout_drive vout 1k
+
 * Trim code and calibration through buffers
 vbit4 bit4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vbit3 bit3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -52,7 +57,7 @@ xbuf0 bit0_drive vss vss vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_1
 xbuf_cal cal_drive vss vss vdd_bench vdd_bench cal sky130_fd_sc_hd__buf_1
 
 * Device under test
-xcomparator sense vref cal demand loadp loadn nbias vdd vss headroom_comparator
+xcomparator sense vout vref cal demand loadp loadn nbias vdd vss headroom_comparator
 xtrim trim4 trim3 trim2 trim1 trim0 loadp loadn nbias vdd vss offset_trim
 
 * Channel load on demand

@@ -13,6 +13,17 @@ Each note gives a failure met during design, its cause and the fix. Figures come
 
 The held `vmax` changes the plan. The bulk switches need a bias and ground, so they sit in `crossing_comparator` beside its sinks, and `rect_switch` keeps Mp and the reservoir. This change has not been reviewed. It also leaves two open points. At a cold start with `vout` at 0 V, `vin` runs about 1 V above `vmax` for the first 3 to 5 input cycles (the plan's pair lagged by 0.92 V in the first cycle only), and at turn-off near the peak `vin` still rises 0.52 V (tt) and 0.63 V (fast_hot) above `vmax` (the plan's pair reached 1.01 and 0.78 V). Both forward-bias Mp's source junction, whose vertical PNP the MOS models do not show.
 
+**Input overhead.** At 60 uA into 50 kOhm the first cut took 85 uA from `vin` for a 55 uA load. The crossing comparator's 60 uA sink from `vin` ran for the whole window. It now sinks 2.5 uA until a peak latch arms a 40 uA sink, once `vin` comes within about 0.12 V of `vmax`, and `detectb` clears the latch when the window closes. The block's `vin` current at `vout` = 3.3 V (`power_path`, tt) fell from 31.2 to 27.7 uA while conducting and from 24.8 to 20.0 uA idle, and the window still turns off within 1.80 ns at slow_cold. A 30 uA strong sink turned off in 2.13, 2.38 and 2.54 ns (slow_cold, tt, fast_hot), so 40 uA was kept. The held `vmax` still costs 10 to 11 uA against the planned 6: about 4 uA of bias diodes and leakage of `xbin`, 4 uA in the window and latch inverters, and the recharge after each pull-down.
+
+**Power-up pull-down on the vin-side bulk switch.** Attempts, each in `power_path_start` or `power_path` (cold start into 100 pF, 2 pF and 30 kOhm):
+
+1. A pull-down on `bulk_gate` tripped by a device whose gate came from `bulk_gate` itself. `bulk_gate` is tied to `vmax` by 0.52 pF and biased by 1 uA, so the trip rode up with `vmax` and never fired; cycles 2 to 4 of a cold start read 0.70, 0.59 and 0.53 V of forward bias at tt.
+2. A pull-down held by a large-swing node and a 2.1 uA sink. It stayed on after the peak, `vmax` fell 1.15 V below `vout`, and 16.8 pC per cycle left `vout`.
+3. A pull-down with no threshold, acting from `vin` = `vmax`. It fired at every peak and left the gate up to 0.13 V low, so `xbin` leaked about 20 uA back into `vin` for 10 ns and `vmax` swung 0.33 V per cycle.
+4. Kept: `xbin` has its own diode-biased gate `bulk_in`. The current of a sense device from `vin`, above a 4.2 uA threshold, is mirrored ten times onto `bulk_in` and limited to 0.25 mA, so it acts only while `vin` is more than about 0.2 V above `vmax`. Its trip is referred to `cref`, a small diode below `vmax` with no capacitor. Cycle 2 of a cold start now reads 0.33 to 0.47 V.
+
+The budget of 0.4 V is still missed in two places. In the first input cycle of a cold start `vmax` starts at 0 V and no PMOS conducts until `vin` is a threshold above it, so `vin` − `vmax` reaches 0.93 to 1.09 V. At each turn-off near the peak `vin` rises by the drop across the 50 ohm source while `xbin` refills `vmax` only with 0.3 to 0.5 V of forward bias, which gives 0.43 V (slow_cold), 0.50 V (tt) and 0.56 V (fast_hot). 2.9 pF more on `vmax`, pull-down trips at 0.12, 0.2 and 0.45 V, a stronger keeper and a later peak latch did not change it. Meeting it needs an actively switched `xbin` with a fast comparator, and the first cycle needs a device that conducts below a PMOS threshold, such as the kit's native NMOS. Neither was tried.
+
 **Slow window turn-on.** The first crossing comparator took 2.9 ns to turn on at slow_cold. The `vin` edge coupled through the input device's gate capacitance into the common gate and moved it by about 0.13 V. A 53 fF capacitor from the common gate to `vout` holds it, and the turn-on is now 2.46 ns.
 
 **Receiver threshold.** The common-gate output `detect` rises only to `vin`, which can sit up to 1.6 V below `vmax`. The first inverter is ratioed to a low threshold and the `vin`-side sink runs at 60 uA, which keeps the window turn-off within 2.5 ns (1.89 ns at slow_cold).
@@ -60,3 +71,14 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 **Capacitance on sense.** At L 2 um the sink puts 50 fF on `sense` (the budget is 25 fF with the wire). An L 1 um variant gave 17 to 20 fF but its full scale drifted to 88.1 and 101.7 uA at slow_cold and fast_hot, because the kit's threshold shift over corners depends on L and the segments no longer track the L 2 um diode. L 2 um was kept. In triode the sink looks like about 15.7 kOhm, which keeps the time constant on `sense` at 0.8 to 1.0 ns, inside the 1.75 ns budget.
 
 **Full-scale spread.** The reference diode of W 2 um and L 2 um alone has a threshold spread of 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reach 3.29 %, past the stretch limit of 3 %.
+
+## Layout
+
+**Comparator slower once drawn.** The first layout put every net on a long track to a trunk at the block edge, and the comparator's delay on a 100 mV/ns ramp rose from 1.92 ns (schematic) to 9.7 ns at tt. The output node is slewed by a few uA, so each fF on it costs about 0.14 ns, and its coupling to `fold` acts as Miller capacitance. Trunks over each net's own taps, the output stage facing the pair across one channel, contacts only at the channel end of each column, and a supply track between `out` and `fold` brought it to 3.16 ns at tt, still above the 2.0 ns that the loop budget leaves it.
+
+**Latch-up in the unit array.** Magic's LU.3 rule (p-diffusion within 15 um of an n-tap) failed in the nine-row trim array, which had well taps only at its top and bottom. A well tap now runs after every row.
+
+**Supplies shorted through a strap.** A `vss` strap from a substrate tap crossed the `vdd` strap of the well tap beside it, and LVS reported `vdd` and `vss` shorted. The substrate tap now connects up to its row's own `vss` track.
+
+**Poly contact near p-diffusion.** The kit's rules need 0.235 um from a poly contact to p-diffusion, so the gate bars moved from 0.15 to 0.2 um off the diffusion.
+
