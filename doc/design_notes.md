@@ -66,11 +66,23 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 ## Sink DAC
 
-**Compliance at 0.25 V.** The segments share the gate of the reference diode, which runs at about 5 uA/um with an overdrive of 0.44 V, so at 0.25 V they are in triode. The `sink` bench gives 80.9 % of the 1 V current at 0.25 V and 86.3 uA at 0.35 V for a nominal 95 uA. A lower-overdrive gate needs a second bias branch on `vdd` and costs matching.
+**Compliance at 0.25 V.** The first sink mirrored `nbias` straight into L 2 um segments at an overdrive of about 0.44 V, so at the regulated headroom they were in triode: 94.9 uA at 1 V, 86.3 uA at 0.35 V and 76.7 uA at 0.25 V at tt (`sink` bench), and 47.2 uA in the load of the channel for a programmed 51.0 uA. The sink is now a set of nfet_01v8 triode segments (W 0.42 um, L 9 um a unit) on a shared `foot`, held at a 0.1 V reference by an amplifier that drives an nfet_01v8 cascode, behind a thick-oxide pass device whose gate is the enable. The reference is one segment unit with its gate on `vdd`, fed with a 1.05 uA copy of the bias, so each segment draws its share of that current whatever `sense` does above about 0.2 V. Compliance (0.25 V against 1 V, worse of codes 0 and 31) is now 0.065, 0.107 and 0.044 % at tt, slow_cold and fast_hot, and full scale at 0.30 V is 95.04, 94.26 and 96.03 uA. On the way:
 
-**Capacitance on sense.** At L 2 um the sink puts 50 fF on `sense` (the budget is 25 fF with the wire). An L 1 um variant gave 17 to 20 fF but its full scale drifted to 88.1 and 101.7 uA at slow_cold and fast_hot, because the kit's threshold shift over corners depends on L and the segments no longer track the L 2 um diode. L 2 um was kept. In triode the sink looks like about 15.7 kOhm, which keeps the time constant on `sense` at 0.8 to 1.0 ns, inside the 1.75 ns budget.
+1. A regulated thick-oxide cascode on `sense` coupled each `sense` edge through its gate-drain capacitance into the high-impedance gate. A 5 V step moved the gate 0.5 V, and `sense` saw 1.0 to 1.3 pF at 10 MHz. A thick-oxide pass device on the enable, with the regulated 1.8 V cascode behind it, brought that to 87 to 91 fF.
+2. The first amplifier reached the cascode gate through a PMOS follower, for 37 dB of loop gain, 36 degrees of phase margin and 1.1 % compliance at fast_hot. With the 1.8 V cascode a single stage drives the gate directly (41 dB, 62 degrees, compliance at most 0.11 %).
+3. With every segment off, `foot` had only femtofarads to ground and jumped to 5 V at turn-on, while the replica foot dipped to -0.6 V. A 1.15 pF capacitor on `foot`, and joining `foot` to a replica from `vdd` during the gap, keep the loop closed with the sink off.
+4. With its drain at `vdd`, the replica's drain-induced threshold shift left the cascode gate 40 to 50 mV low, and turn-on took 1.1 us. A low-threshold replica pass device and trimmed replica sizes give 120 to 308 ns at the three corners.
+5. The input pair's gate capacitance coupled tail movement into the 95 kOhm reference node, a 3 % error that decayed over about 0.5 us. A 5 pF PMOS gate capacitor now holds `reference`.
 
-**Full-scale spread.** The reference diode of W 2 um and L 2 um alone has a threshold spread of 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reach 3.29 %, past the stretch limit of 3 %.
+The bench drives `sense` with an ideal source through 50 ns edges, and uses gear integration because the trapezoidal rule rang by about 3 % in the source current while every node was steady.
+
+**Full-scale spread.** The first sink's reference diode (W 2 um, L 2 um) alone spreads 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reached 3.29 % against the stretch limit of 3 %. The regulated sink is worse: 5.51, 5.27 and 6.25 % at tt, slow_cold and fast_hot over 20 samples. Of that, the bias diode gives 1.4 %, and the amplifier's offset (1.8 mV on a 95 mV foot) 1.9 %. Larger amplifier loads halved the offset but raised the capacitance on `sense` to 114 to 140 fF and the settling to about 460 ns, so they were not kept.
+
+1. First sink, L 2 um segments on the bias diode: 3.29 %.
+2. Regulated foot with amplifier loads of W 0.5 um, L 10 um: 5.51 %.
+3. The same with larger loads: about 3.6 % (offset 0.88 mV), rejected for its settling and capacitance.
+
+**Capacitance on sense.** The sink now puts 87 to 91 fF on `sense` at 10 MHz. At 1 MHz it looks like 3.5 to 5.2 pF, because its loop is slower than 1 MHz. Both are small against the 2 pF pad at the frequencies of the headroom loop.
 
 ## Layout
 
