@@ -10,51 +10,40 @@ xnand demand active vss vss vdd vdd offb sky130_fd_sc_hd__nand2_1
 xinv offb vss vss vdd vdd on sky130_fd_sc_hd__inv_1
 
 * level shifter to vmax
-xna lsa on vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 330 uA at Vgs 1.6 (82 uA/um at L 0.5, nfet_g5v0d10v5 table), 5 times xpa
-xnb lsb offb vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pulls lsb down on turn-off, same point as xna
-xpa lsa lsb vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 66 uA at Vsg 5.0 (157 uA/um at L 1, pfet_g5v0d10v5 table)
-xpb lsb lsa vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same point as xpa
+xna lsa on vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=0.62 as=1.24 pd=4.62 ps=9.24 $ 330 uA at Vgs 1.6 (82 uA/um at L 0.5, nfet_g5v0d10v5 table), 5 times xpa
+xnb lsb offb vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=0.62 as=1.24 pd=4.62 ps=9.24 $ pulls lsb down on turn-off, same point as xna
+xpa lsa lsb vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.1302 as=0.1302 pd=1.46 ps=1.46 $ 66 uA at Vsg 5.0 (157 uA/um at L 1, pfet_g5v0d10v5 table)
+xpb lsb lsa vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.1302 as=0.1302 pd=1.46 ps=1.46 $ same point as xpa
 
 * The latch has no input while vdd is absent. xph then pulls lsa to vmax and
 * xnh clears lsb, so that the switch stays off. With vdd present, xph draws
 * 0.5 to 2.5 uA from vmax through xna, and only while on is high.
-xph lsa vdd vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to xna at Vgs 1.6
-xnh lsb lsa vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, only holds lsb low
+xph lsa vdd vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 ad=0.1302 as=0.1302 pd=1.46 ps=1.46 $ long and weak, loses to xna at Vgs 1.6
+xnh lsb lsa vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.1302 as=0.1302 pd=1.46 ps=1.46 $ minimum width, only holds lsb low
 
 * gate with window
-xpn1 offh lsb vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast turn-off edge, tplh 29 ps at 5 fF for Wp 5, delay_5v0 table
-xpn2 offh window vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xpn1
+xpn1 offh lsb vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.31 as=0.62 pd=2.31 ps=4.62 $ fast turn-off edge, tplh 29 ps at 5 fF for Wp 5, delay_5v0 table
+xpn2 offh window vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.31 as=0.62 pd=2.31 ps=4.62 $ same as xpn1
 * Keep window on top of the stack. With lsb on top, the channel of its device
 * followed offh up at the end of each window and lifted lsb 0.9 V above vmax.
-xnn1 offh window stack vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair for turn-on, tphl 36 ps at 5 fF for Wn 2, delay_5v0 table
-xnn2 stack lsb vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xnn1
+xnn1 offh window stack vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.93 as=0.465 pd=6.62 ps=3.31 $ series pair for turn-on, tphl 36 ps at 5 fF for Wn 2, delay_5v0 table
+xnn2 stack lsb vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.465 as=0.93 pd=3.31 ps=6.62 $ same as xnn1
 
 * tapered output chain
-xn1 onh offh vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turn-off edge into xp2, tphl 47 ps at 20 fF for Wn 4, delay_5v0 table
-xp1 onh offh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turn-on edge, tplh 52 ps at 20 fF for Wp 5, delay_5v0 table
-xp2 gate onh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ drives the Mp gate (about 40 fF) to vmax, tplh 62 ps at 50 fF for Wp 10, delay_5v0 table
+xn1 onh offh vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.24 as=1.24 pd=8.62 ps=8.62 $ turn-off edge into xp2, tphl 47 ps at 20 fF for Wn 4, delay_5v0 table
+xp1 onh offh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.62 as=0.62 pd=4.62 ps=4.62 $ turn-on edge, tplh 52 ps at 20 fF for Wp 5, delay_5v0 table
+xp2 gate onh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=4 ad=1.86 as=2.79 pd=13.24 ps=19.86 $ drives the Mp gate (about 40 fF) to vmax, tplh 62 ps at 50 fF for Wp 10, delay_5v0 table
 
 * Current limit
 * The turn-on edge pulls the gate down with a fixed current through xreplica, a
 * copy of the switch from vin, so the gate settles one replica Vsg below vin and
 * the switch carries at most its width ratio times that current, about 5 mA.
-xn2 gate onh pull vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch in series with the limit sink, 440 uA/um at Vgs 4.0, nfet_g5v0d10v5 table
-xlimit pull limit_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=40 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ 20 times the 10 uA bias diode of W 2, 200 uA
-xreplica gate gate vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ a 22nd of the switch, 4.9 to 5.6 mA at vout 1.25 V (power_path, tt and fast_hot)
+xn2 gate onh pull vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.93 as=0.93 pd=6.62 ps=6.62 $ switch in series with the limit sink, 440 uA/um at Vgs 4.0, nfet_g5v0d10v5 table
+xlimit pull limit_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=40 nf=4 ad=6.2 as=9.3 pd=41.24 ps=61.86 $ 20 times the 10 uA bias diode of W 2, 200 uA
+xreplica gate gate vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.9 ad=0.279 as=0.279 pd=2.42 ps=2.42 $ a 22nd of the switch, 4.9 to 5.6 mA at vout 1.25 V (power_path, tt and fast_hot)
 
 * Filter the limit gate from nbias, so that the edges on pull do not kick the
 * shared bias through the 0.4 pF of xlimit's gate.
 xfilter nbias limit_gate vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kOhm, 20 ns with the gate of xlimit
-
-* estimated wire loads
-cwon on vss 2f
-cwoffb offb vss 2f
-cwlsa lsa vss 2f
-cwlsb lsb vss 3f
-cwwindow window vss 3f
-cwoffh offh vss 1f
-cwonh onh vss 1f
-cwgate gate vss 3f
-cwpull pull vss 2f
 
 .ends gate_driver

@@ -583,7 +583,7 @@ def port_labels(block, trunk_x, spans, ports):
 
 
 # modules that place blocks, each with a BLOCKS table of name and build function
-MODULES = ("blocks",)
+MODULES = ("blocks", "power")
 
 
 def main():
