@@ -66,8 +66,8 @@ review: rtl
 # pad on sense at 1, 2, 5 and 10 pF, highest one-cycle mean of each
 pads: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=95u --at rload=30k -j 4 --out build/review/pads_95u_30k | tee build/review/pads_95u_30k.log
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=50u --at rload=70k -j 4 --out build/review/pads_50u_70k | tee build/review/pads_50u_70k.log
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=95u --at rload=30k -j 6 --out build/review/pads_95u_30k | tee build/review/pads_95u_30k.log
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=50u --at rload=70k -j 6 --out build/review/pads_50u_70k | tee build/review/pads_50u_70k.log
 
 # operating range: band, output efficiency and load current at four load points
 RANGE_POINTS := 30u:30k 30u:70k 95u:30k 60u:70k
@@ -75,7 +75,7 @@ range: rtl
 	mkdir -p build/review
 	for point in $(RANGE_POINTS); do \
 	  current=$${point%:*}; load=$${point#*:}; \
-	  $(SIGNOFF) sim $(CONFIG) channel --corner tt,slow_cold,fast_hot --samples 0 --at iload=$$current --at rload=$$load -j 8 \
+	  $(SIGNOFF) sim $(CONFIG) channel --corner tt,slow_cold,fast_hot --samples 0 --at iload=$$current --at rload=$$load -j 6 \
 	    --out build/review/range_$${current}_$${load} | tee build/review/range_$${current}_$${load}.log || exit 1; \
 	done
 

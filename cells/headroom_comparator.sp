@@ -15,9 +15,9 @@ xpass_ref vref vdd ref_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=2 a
 * The sense pad's capacitance makes sense follow a top-up of vout with the load's
 * time constant (60 to 140 ns), so the pair sees each top-up late. xfeed_c passes a
 * fast rise of vout straight to the pair, and xfeed_r hands the input back to sense
-* over a similar time constant. No current flows in xfeed_r, so it adds no offset.
+* over 50 ns. No current flows in xfeed_r, so it adds no offset.
 xfeed_c vout sense_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, four times the pair gate, so 80 % of a step reaches it
-xfeed_r sense_pass sense_in vss sky130_fd_pr__res_high_po w=0.35 l=78 $ 80 kOhm, 100 ns with xfeed_c and the pair gate
+xfeed_r sense_pass sense_in vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 40 kOhm, 50 ns with xfeed_c and the pair gate, so that vout recovers within about 1 us after a gap
 
 * Tie the inputs during calibration
 xtie sense_in cal ref_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no DC current

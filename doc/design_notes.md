@@ -30,7 +30,9 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 ## Headroom loop
 
-**Pad on sense.** With 2 pF on `sense` and on `vout` (the pad, its ESD devices and the electrode lead), `sense` follows each top-up of `vout` with the load's time constant, 60 ns at 30 kOhm and 140 ns at 70 kOhm, so the comparator saw each top-up about one input period late. The `channel` bench at tt (95 uA into 30 kOhm) then swung between one-cycle means of 0.345 and 0.541 V, with a top-up of about 0.35 V every 0.7 us. A capacitor across the load would carry the sink current after each gap, so the fix is inside the comparator. A 1 pF MIM from `vout` and an 80 kOhm poly resistor from the pass device now meet at the pair's gate (`sense_in`). A fast rise of `vout` reaches the pair at about 80 %, and the resistor hands the input back to `sense` over about 100 ns. When `vout` and `sense` move together, as they do while the sink discharges the output, the pair follows `sense` with no lag. The same run then read one-cycle means of 0.368 to 0.373 V, with a top-up of 0.125 V every second cycle.
+**Pad on sense.** With 2 pF on `sense` and on `vout` (the pad, its ESD devices and the electrode lead), `sense` follows each top-up of `vout` with the load's time constant, 60 ns at 30 kOhm and 140 ns at 70 kOhm, so the comparator saw each top-up about one input period late. The `channel` bench at tt (95 uA into 30 kOhm) then swung between one-cycle means of 0.345 and 0.541 V, with a top-up of about 0.35 V every 0.7 us. A capacitor across the load would carry the sink current after each gap, so the fix is inside the comparator. A 1 pF MIM from `vout` and an 80 kOhm poly resistor from the pass device now meet at the pair's gate (`sense_in`). A fast rise of `vout` reaches the pair at about 80 %, and the resistor hands the input back to `sense` over about 50 ns. When `vout` and `sense` move together, as they do while the sink discharges the output, the pair follows `sense` with no lag. The same run then read one-cycle means of 0.368 to 0.373 V, with a top-up of 0.125 V every second cycle.
+
+**Load current after a gap.** With the feed-forward resistor at 80 kOhm (100 ns), `sense` stayed near 0.1 V for about 1.2 us after the gap of the `step` bench and then overshot to 0.73 V, because each top-up lifted the pair's input by 80 % of its step and the loop waited for that to decay before the next one. The load current from 1 us after the gap was 2.00 % from the programmed current at fast_hot and 1.71 % at tt, against the project's limit of 2 %, and `recover_us` read 2.95 us at tt. At 40 kOhm (50 ns) the same runs read 1.03 % and 0.61 %, and 2.36 and 2.29 us.
 
 **Benches that hold vout.** The feed-forward makes the pair follow a change of `sense` alone with a 100 ns lag. The `loop_delay`, `comparator` and `calibration` benches held `vout` while they ramped `sense`, which no longer happens in the channel, and `loop_delay` found no edge. Each now moves `vout` with `sense`, 2.85 V or 3.55 V above it, as the load does.
 
