@@ -27,25 +27,25 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
  [trim_cal] SystemVerilog: clk 2 MHz, pgood, cmp (= demand) -> trim[4:0], cal, done
 ```
 
-| Block | File | Function |
-|---|---|---|
-| `rect_switch` | `cells/rect_switch.sp` | 5 V PMOS switch Mp with its n-well on `vmax`, and a 2.9 pF `vmax` reservoir returned to `vout` |
-| `gate_driver` | `cells/gate_driver.sp` | AND of `active` and `demand`, cross-coupled 5 V level shifter, NAND with `window`, tapered chain on `vmax` |
-| `crossing_comparator` | `cells/crossing_comparator.sp` | Common-gate comparator that reports `vin` > `vout`, supplied from `vin` and `vout`, and the bulk switches that hold `vmax` near the input peak |
-| `headroom_comparator` | `cells/headroom_comparator.sp` | Continuous-time comparator with about 3 mV hysteresis, LVT PMOS pair behind 5 V pass devices |
-| `offset_trim` | `cells/offset_trim.sp` | 5-bit current DAC steered between the comparator's loads, about 4 mV per step |
-| `sink_dac` | `cells/sink_dac.sp` | 5-bit stimulation sink, 30 uA + code·65/31 uA, and the `iref` reference diode (`nbias`) |
-| `output_cap` | `cells/output_cap.sp` | 100 pF MIM output capacitor |
-| `pegtrim_channel` | `cells/pegtrim_channel.sp` | Channel top, with the kit standard cells between the logic and the analog blocks |
-| `trim_cal` | `rtl/trim_cal.sv` | Calibration logic, co-simulated in ngspice through d_cosim with Icarus |
+| Block | File | Function | View in the channel rows |
+|---|---|---|---|
+| `rect_switch` | `cells/rect_switch.sp` | 5 V PMOS switch Mp with its n-well on `vmax`, inside an n-well ring on `vmax` and a p+ ring on `vss`, and a 2.9 pF `vmax` reservoir to `vss` | drawn, extracted |
+| `gate_driver` | `cells/gate_driver.sp` | AND of `active` and `demand`, cross-coupled 5 V level shifter, NAND with `window`, tapered chain on `vmax`, and a replica current limit of about 5 mA on the turn-on edge | drawn, extracted |
+| `crossing_comparator` | `cells/crossing_comparator.sp` | Common-gate comparator that reports `vin` > `vout`, supplied from `vin` and `vout` with a strong sink only after the input peak, and the bulk switches that hold `vmax` near the input peak, with a pull-down at power-up | drawn, extracted |
+| `headroom_comparator` | `cells/headroom_comparator.sp` | Continuous-time comparator with 2 to 4 mV of hysteresis, LVT PMOS pair behind 5 V pass devices, and a 1 pF feed-forward from `vout` to the sense side of the pair | drawn, extracted |
+| `offset_trim` | `cells/offset_trim.sp` | 5-bit current DAC steered between the comparator's loads, 2.5 to 4 mV per step | drawn, extracted |
+| `sink_dac` | `cells/sink_dac.sp` | 5-bit stimulation sink, 30 uA + code·65/31 uA, triode segments on a foot regulated at 0.1 V behind a 5 V pass device, and the `iref` reference diode (`nbias`) | schematic |
+| `output_cap` | `cells/output_cap.sp` | 100 pF MIM output capacitor | schematic |
+| `pegtrim_channel` | `cells/pegtrim_channel.sp` | Channel top, with the kit standard cells between the logic and the analog blocks | netlist |
+| `trim_cal` | `rtl/trim_cal.sv` | Calibration logic, co-simulated in ngspice through d_cosim with Icarus | SystemVerilog |
 
 ## Ports of `pegtrim_channel`
 
 | Port | Direction | Range | Description |
 |---|---|---|---|
 | `vin` | power in | 0 to 5.5 V | Half-wave rectified input, 4.5 to 5.5 V peak through 50 ohm |
-| `vout` | power out | 0 to 5.5 V | Regulated output, top of the load |
-| `sense` | analog in | 0 to 5.5 V | Bottom of the load, sink drain and comparator input |
+| `vout` | power out | 0 to 5.5 V | Regulated output, top of the load, a pad with 2 pF outside the IP |
+| `sense` | analog in | 0 to 5.5 V | Bottom of the load, sink drain and comparator input, a pad with 2 pF outside the IP |
 | `vref` | analog in | 350 mV | Headroom reference |
 | `iref` | analog in | 10 uA | Reference current of the sink and the bias |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | Control supply and ground |

@@ -40,7 +40,13 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 **Level-shifter node above vmax.** The cold-start stress run at fast_hot found `lsb` 0.9 V above `vmax` for about 1 ns at the end of each window, and 5.85 V across the level shifter's NMOS. The series pair of the NAND had `lsb` on top, so its channel followed `offh` up when `window` fell and coupled into `lsb`, which only a weak PMOS holds. `window` is now on top of the stack, and the `lsb` device keeps the middle node at `vss`.
 
-**Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. The channel still holds its band at every corner (highest one-cycle mean 0.432 V at fast_hot in run full2), so the overshoot margin covers the slower loop for now. The delay budget stays missed until the comparator is faster at the same offset spread.
+**Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. Once drawn, the comparator took 1.0 to 1.25 ns more and the gate driver 0.17 to 0.31 ns more (their own rows, below). The band holds with a wide margin (the feed-forward note above), so the overshoot that the budget guards against is not what limits the channel now. The budget itself stays missed. Attempts:
+
+1. Comparator with a 1:1 push-pull output stage and clamps on its output node (the third comparator): 3.04 ns at tt.
+2. Output mirrors at 1:1.5 (`xout_n` W 3 um, `xout_p` W 6 um): the comparator's delay moved from 2.42 to 2.47 ns at tt and from 2.80 to 2.48 ns at slow_cold, for 3.7 uA more from `vdd`, but the threshold at code 16 moved to -14.3 mV (tt) and -19.0 mV (slow_cold), which eats the trim range. Not kept.
+3. Drawn gate driver with the turn-off nets in one channel, gates taken from one side and 0.31 um source and drain columns: 0.66 ns at tt against 0.46 ns on the schematic, a gain of only 0.03 ns over the first placement. Removing all wiring capacitance gives 0.47 ns, so the rest needs a faster circuit.
+
+**Trim zero above code 16.** The threshold at code 16 sits at -4.2 mV (-20 C) and -2.7 mV (85 C) in the `comparator` bench at slow_cold, where the plan puts zero half a step below code 16 (about +1.5 mV). The offset is systematic, from the output stage's mirrors. With the p mirror at L 1 um (W 8 um) in place of L 0.5 um it moved to -2.9 and -1.8 mV, but the delay rose by 0.5 ns, so it was not kept. The search still ends within 3.9 mV of the reference at every corner on nominal devices, so the zero costs only a few mV of trim range.
 
 ## Efficiency
 
