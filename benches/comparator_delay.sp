@@ -37,6 +37,13 @@ vsense_source sense_drive 0 pwl(
 + {7u+2*ramp} {vref_level-edge})
 rsense sense_drive sense 1k
 
+* Force time points through the fast edges
+* Left alone, the solver steps about 0.5 ns there, which is a quarter of the
+* delay being measured. These unconnected sources put a corner every 20 ps for
+* 12 ns from the start of each fast ramp.
+vtick_rise tick_rise 0 pulse(0 1 {5u+2*ramp} 20p 20p 20p 80p 150)
+vtick_fall tick_fall 0 pulse(0 1 {6u+2*ramp} 20p 20p 20p 80p 150)
+
 * Regulated output, 2.85 V above the sense ramps as the load holds it
 vout_offset vout_base 0 2.85
 eout vout_drive vout_base sense_drive 0 1

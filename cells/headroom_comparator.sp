@@ -30,8 +30,8 @@ xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd
 
 * Input pair
 * Mismatch in this kit falls much faster with width than with length, so the pair is wide at L 1.
-xin_sense loadp sense_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61 $ 2.4 mV pair sigma in own probe, gm/ID 15 at L 1, pfet_01v8_lvt table
-xin_ref loadn ref_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61 $ copy of xin_sense, the two share the nine tail columns
+xin_sense loadp sense_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 2.4 mV pair sigma in own probe, gm/ID 15 at L 1, pfet_01v8_lvt table
+xin_ref loadn ref_in tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ copy of xin_sense, the two share the nine tail columns
 
 * Diode loads
 * The loads and both n mirrors run at 0.75 V, the most that the pair drains allow. The high
@@ -66,24 +66,5 @@ xsteer_inv_n demand_b demand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 xsteer_inv_p demand_b demand vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size
 xhyst_p loadp demand_b hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
 xhyst_n loadn demand hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
-
-* Estimated wire loads
-cw_sense sense vss 3f $ estimated wire load
-cw_vref vref vss 3f $ estimated wire load
-cw_sense_in sense_in vss 3f $ estimated wire load
-cw_sense_pass sense_pass vss 2f $ estimated wire load
-cw_ref_in ref_in vss 3f $ estimated wire load
-cw_tail tail vss 3f $ estimated wire load
-cw_loadp loadp vss 4f $ estimated wire load
-cw_loadn loadn vss 4f $ estimated wire load
-cw_fold fold vss 2f $ estimated wire load
-cw_out out vss 2f $ estimated wire load
-cw_out_b out_b vss 1f $ estimated wire load
-cw_demand demand vss 3f $ estimated wire load
-cw_demand_b demand_b vss 1f $ estimated wire load
-cw_pbias pbias vss 2f $ estimated wire load
-cw_bias1 bias1 vss 0.5f $ estimated wire load
-cw_hyst hyst vss 1f $ estimated wire load
-cw_cal_b cal_b vss 1f $ estimated wire load
 
 .ends headroom_comparator

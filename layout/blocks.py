@@ -3,8 +3,8 @@
 import itertools
 import math
 
-from core import (StubClash, Mos, place_row, row_width, row_nets, near_first, inverter_row, tap_strip,
-                  strap, finish, trunks, port_labels)
+from core import (StubClash, Channel, Mos, place_row, row_width, row_nets, near_first, inverter_row,
+                  tap_strip, strap, finish, trunks, port_labels, mim, res_high_po)
 
 # Slots of the trim array, rows from the bottom, around the centre slot
 # (3, 2): R is a finger of the reference diode, digits are the bits of the
@@ -110,6 +110,24 @@ def headroom_comparator(block):
     raise RuntimeError("no order of the shared tracks is clear")
 
 
+# Gap taken off between the small devices on the output node, which keeps
+# the output track short
+CLOSE = 0.5
+
+# Leave an empty track before these nets, beside the output node and between
+# the input and the steering signal, since every fF on out costs about 0.12 ns
+SPACERS = {"out": "space~out", "sense_in": "space~sense_in"}
+
+
+def spaced(nets):
+    result = []
+    for net in nets:
+        if net in SPACERS:
+            result.append(SPACERS[net])
+        result.append(net)
+    return result
+
+
 def draw_comparator(block, attempt):
     ports = ["sense", "vref", "cal", "demand", "loadp", "loadn", "nbias", "vdd", "vss"]
     x0 = 1.0
@@ -120,10 +138,10 @@ def draw_comparator(block, attempt):
     hv_dummy = Mos("nfet_g5v0d10v5", 2, 0.5, ["vss", "vss"], ["vss"])
     hv_row = [
         hv_dummy,
-        Mos("nfet_g5v0d10v5", 2, 0.5, ["sense", "sense_in"], ["cal_b"]),  # xpass_sense
+        Mos("nfet_g5v0d10v5", 2, 0.5, ["sense", "sense_pass"], ["cal_b"]),  # xpass_sense
         Mos("nfet_g5v0d10v5", 2, 0.5, ["vref", "ref_in"], ["vdd"]),  # xpass_ref
         Mos("nfet_g5v0d10v5", 2, 0.5, ["ref_in", "vref"], ["vdd"]),  # xpass_ref
-        Mos("nfet_g5v0d10v5", 2, 0.5, ["sense_in", "sense"], ["cal_b"]),  # xpass_sense
+        Mos("nfet_g5v0d10v5", 2, 0.5, ["sense_pass", "sense"], ["cal_b"]),  # xpass_sense
         hv_dummy,
         2.0,
         Mos("nfet_g5v0d10v5", 0.5, 2, ["pbias", "bias1"], ["nbias"]),  # xbias0
@@ -147,18 +165,18 @@ def draw_comparator(block, attempt):
         n_dummy,
         Mos("nfet_01v8", 2, 1, ["fold", "vss", "loadp"], ["loadp", "loadp"]),  # xmirror_n, xload_p
         Mos("nfet_01v8", 2, 1, ["loadn", "vss", "out"], ["loadn", "loadn"]),  # xload_n, xout_n
-        n_dummy,
-        Mos("nfet_01v8", 0.42, 0.15, ["vdd", "out"], ["tail"]),  # xclamp_low
-        Mos("nfet_01v8", 0.42, 0.15, ["vss", "out_b"], ["out"], sd_up=False),  # xfirst_n
+        n_dummy, -CLOSE,
+        Mos("nfet_01v8", 0.42, 0.15, ["vdd", "out"], ["tail"]), -CLOSE,  # xclamp_low
+        Mos("nfet_01v8", 0.42, 0.15, ["vss", "out_b"], ["out"], sd_up=False), -CLOSE,  # xfirst_n
     ]
     p_part = [
-        Mos("pfet_01v8", 0.84, 0.15, ["out_b", "vdd"], ["out"], sd_up=False),  # xfirst_p
-        Mos("pfet_01v8", 0.42, 0.15, ["out", "vss"], ["pbias"]),  # xclamp_high
+        Mos("pfet_01v8", 0.84, 0.15, ["out_b", "vdd"], ["out"], sd_up=False), -CLOSE,  # xfirst_p
+        Mos("pfet_01v8", 0.42, 0.15, ["out", "vss"], ["pbias"]), -CLOSE,  # xclamp_high
         p_dummy,
         Mos("pfet_01v8", 2, 0.5, ["fold", "vdd", "out", "vdd", "fold"], ["fold"] * 4),  # xmirror_p, xout_p
         p_dummy,
         Mos("pfet_01v8", 0.42, 0.15, ["demand_b", "vdd"], ["demand"]),  # xsteer_inv_p
-        Mos("pfet_01v8", 0.42, 8, ["hyst", "vdd"], ["pbias"]),  # xhyst
+        Mos("pfet_01v8", 0.42, 7, ["hyst", "vdd"], ["pbias"]),  # xhyst
     ]
     lvt_dummy = Mos("pfet_01v8_lvt", 4, 1, ["vdd", "vdd"], ["vdd"])
     pair_row = [
@@ -179,9 +197,9 @@ def draw_comparator(block, attempt):
     # row reaches last, so that stubs from either side never pass each other.
     # The output row's supply drains get tracks of their own, so that vdd is
     # not a track that stubs from both sides must reach.
-    split = 1.2
+    split = 0.4
     for part, alias in ((n_part, "vdd~clamp"), (p_part, "vdd~output")):
-        for device in part:
+        for device in (device for device in part if isinstance(device, Mos)):
             device.columns = [alias if net == "vdd" else net for net in device.columns]
     output_row = n_part + [split] + p_part
     right = x0 + 2.5 + max(row_width(output_row, 0.8), row_width(pair_row, 0.8))
@@ -189,8 +207,8 @@ def draw_comparator(block, attempt):
     pair_nets, _ = row_nets(pair_row)
     shared = [net for net in pair_nets if net in output_nets]
     shared = list(list(itertools.permutations(shared))[attempt % math.factorial(len(shared))])
-    middle = (near_first([net for net in pair_nets if net not in shared], critical)[::-1] + shared
-              + near_first([net for net in output_nets if net not in shared], critical)[::-1])
+    middle = spaced(near_first([net for net in pair_nets if net not in shared], critical)[::-1] + shared
+                    + near_first([net for net in output_nets if net not in shared], critical)[::-1])
 
     # Output inverter under the first stage, calibration inverter beside it
     # Flipped, their inputs come up into the channel under the output row.
@@ -202,7 +220,15 @@ def draw_comparator(block, attempt):
     # Output row, with a substrate tap under its n part and a well tap under its p part
     row = place_row(block, output_row, x0 + 1.0, gap=0.8, sd_up=True, low=inverters["high"],
                     high_nets=middle, critical=critical)
-    p_left = row["placed"][len(n_part)][1]
+    n_count = sum(isinstance(device, Mos) for device in n_part)
+    p_left = row["placed"][n_count][1]
+
+    # Bridge the implants across the closed gaps, for nsdm.1 and psdm.1
+    placed = row["placed"]
+    for first, implant in ((n_count - 3, "nsdm"), (n_count, "psdm")):
+        for (device, x), (neighbour, neighbour_x) in zip(placed[first:first + 2], placed[first + 1:first + 3]):
+            block.rect(implant, x + device.width, row["y"] - 0.125, neighbour_x,
+                       row["y"] + min(device.w, neighbour.w) + 0.125)
     well_edge = p_left - split / 2
     tap_strip(block, x0, floor, well_edge - 0.6, well=False)
 
@@ -222,6 +248,28 @@ def draw_comparator(block, attempt):
     tap_strip(block, x0, row["top"] + 0.4, right, well=True)
     strap(block, "vdd", row["top"] + 0.665, right - 1.0)
     block.rect("nwell", x0 - 0.4, well_bottom, right + 0.4, row["top"] + 1.3)
+
+    # Feed-forward resistor and capacitor over the pair, on their own channel
+    # Both ends of the folded resistor come down to the channel, and the MIM's
+    # bottom plate drops to the sense_in track beside them.
+    floor = row["top"] + 2.3
+    feed = Channel(["sense_pass", "sense_in"], floor + 0.35 + 0.46 + 0.35)
+    res_y = feed.y_top + 3.0
+    (pass_x, pass_y), (in_x, in_y) = res_high_po(block, x0 + 1.0, res_y, 0.35, 78, 4)  # xfeed_r
+    for net, x, y in (("sense_pass", pass_x, pass_y), ("sense_in", in_x, in_y)):
+        block.stub(net, x, feed.track_y(net) - 0.16, y)
+        block.tap_point(net, x, feed)
+
+    # The schematic names vout first, which is the top plate, so the bottom
+    # plate is sense_in and drops straight to its track
+    cap_x, cap_y = in_x + 3.0, feed.y_top + 1.0
+    mim(block, cap_x, cap_y, 22, 22)  # xfeed_c
+    drop_x = cap_x + 1.0
+    box = (drop_x - 0.2, feed.track_y("sense_in") - 0.2, drop_x + 0.2, cap_y)
+    block.rect("met3", *box)
+    block.obstacles.append(box)
+    block.tap_point("sense_in", drop_x, feed, layer="met3")
+    block.label("met4", "vout", cap_x + 11.0, cap_y + 11.0)
 
     # Join the channels and label the ports
     trunk_x = trunks(block, right + 2.0, ports)

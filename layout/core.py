@@ -18,7 +18,7 @@ LAYER = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
 }
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -305,15 +305,58 @@ def mim(block, x, y, width, length):
 
     # Top plate, with vias on a 0.8 um grid
     block.rect("capm", x, y, x + width, y + length)
+    # Keep each via 0.165 inside the plate, for capm.4 and for met4.3 under
+    # the top metal that is inset by 0.1
     pitch = 0.8
-    count_x = max(1, int((width - 0.4) / pitch) + 1)
-    count_y = max(1, int((length - 0.4) / pitch) + 1)
+    count_x = max(1, int((width - 0.53) / pitch) + 1)
+    count_y = max(1, int((length - 0.53) / pitch) + 1)
     for ix in range(count_x):
         for iy in range(count_y):
             cx = x + width / 2 + (ix - (count_x - 1) / 2) * pitch
             cy = y + length / 2 + (iy - (count_y - 1) / 2) * pitch
             block.rect("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
     block.rect("met4", x + 0.1, y + 0.1, x + width - 0.1, y + length - 0.1)
+
+
+def res_high_po(block, x, y, w, l, segments, pitch=1.0):
+    """res_high_po of total body length l in vertical segments joined in series.
+
+    The first body's lower left corner is at (x, y). Heads alternate between
+    the top and the bottom, so an even count leaves both ends at the bottom.
+    Each head holds one 0.19 x 2 um contact slot, as the kit draws the 0.35 um
+    width. Returns the met1 centres of the two end heads.
+    """
+    body = l / segments
+    head = 2.08
+    centers = [x + w / 2 + index * pitch for index in range(segments)]
+
+    # Implants and markers over the whole group, RPM at least 1.27 wide
+    left, right = centers[0] - w / 2, centers[-1] + w / 2
+    bottom, top = y - head, y + body + head
+    margin = max(0.2, (1.27 - (right - left)) / 2)
+    block.rect("rpm", left - margin, bottom - 0.2, right + margin, top + 0.2)
+    block.rect("psdm", left - 0.11, bottom - 0.11, right + 0.11, top + 0.11)
+    block.rect("npc", left - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
+
+    # Bodies and contact heads
+    for center in centers:
+        block.rect("poly", center - w / 2, bottom, center + w / 2, top)
+        block.rect("polyres", center - w / 2, y, center + w / 2, y + body)
+        for end_y, sign in ((y, -1), (y + body, 1)):
+            slot0, slot1 = sorted((end_y, end_y + sign * 2.0))
+            block.rect("licon", center - 0.095, slot0, center + 0.095, slot1)
+            li0, li1 = sorted((end_y - sign * 0.08, end_y + sign * head))
+            block.rect("li", center - 0.175, li0, center + 0.175, li1)
+            mcon_bottom, mcon_top = mcon_column(block, center, slot0, slot1)
+            block.rect("met1", center - 0.125, mcon_bottom - 0.065, center + 0.125, mcon_top + 0.065)
+
+    # Bridges on li, top and bottom in turn
+    for index in range(segments - 1):
+        at_top = index % 2 == 0
+        end_y = y + body + 1.0 if at_top else y - 2.08
+        block.rect("li", centers[index], end_y, centers[index + 1], end_y + 1.08)
+    last_y = y - 1.0 if segments % 2 == 0 else y + body + 1.0
+    return (centers[0], y - 1.0), (centers[-1], last_y)
 
 
 # Kit standard cells
