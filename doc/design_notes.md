@@ -45,6 +45,10 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 1. Comparator with a 1:1 push-pull output stage and clamps on its output node (the third comparator): 3.04 ns at tt.
 2. Output mirrors at 1:1.5 (`xout_n` W 3 um, `xout_p` W 6 um): the comparator's delay moved from 2.42 to 2.47 ns at tt and from 2.80 to 2.48 ns at slow_cold, for 3.7 uA more from `vdd`, but the threshold at code 16 moved to -14.3 mV (tt) and -19.0 mV (slow_cold), which eats the trim range. Not kept.
 3. Drawn gate driver with the turn-off nets in one channel, gates taken from one side and 0.31 um source and drain columns: 0.66 ns at tt against 0.46 ns on the schematic, a gain of only 0.03 ns over the first placement. Removing all wiring capacitance gives 0.47 ns, so the rest needs a faster circuit.
+4. Gate driver with a nand2_2, the level shifter's `lsb` pull-down at W 8 um, the `lsb` device of the window NAND at W 1.5 um and the chain's first NMOS at W 8 um (`driver_delay`, schematic): 0.36, 0.50 and 0.32 ns at tt, slow_cold and fast_hot against 0.455, 0.626 and 0.399 ns. The drawn block adds 0.2 to 0.3 ns, so it would still miss 0.5 ns at slow_cold, and it was not redrawn. The `lsb` pull-down alone at W 8 um, with the nand2_1, was slower (0.70 ns), because the NAND then drives a larger gate.
+5. As 4 with the `lsb` pull-down at W 12 um and the window NAND's PMOS at W 4 um: 0.35, 0.51 and 0.30 ns, and the turn-on slower by 0.3 ns. Not kept.
+
+In the drawn driver at slow_cold the level shifter's pull-down of `lsb`, a thick-oxide NMOS driven from 1.62 V against the cross-coupled PMOS, takes 0.36 ns of the 0.93 ns, and the NAND with `window` another 0.25 ns. The comparator, drawn, takes 3.2 to 3.5 ns, of which the wiring on its output node alone costs 0.44 ns at tt.
 
 **Trim zero above code 16.** The threshold at code 16 sits at -4.2 mV (-20 C) and -2.7 mV (85 C) in the `comparator` bench at slow_cold, where the plan puts zero half a step below code 16 (about +1.5 mV). The offset is systematic, from the output stage's mirrors. With the p mirror at L 1 um (W 8 um) in place of L 0.5 um it moved to -2.9 and -1.8 mV, but the delay rose by 0.5 ns, so it was not kept. The search still ends within 3.9 mV of the reference at every corner on nominal devices, so the zero costs only a few mV of trim range.
 
