@@ -40,7 +40,7 @@ xp2 gate onh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=4 ad=1.86 as=2
 * the switch carries at most its width ratio times that current, about 5 mA.
 xn2 gate onh pull vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 ad=0.93 as=0.93 pd=6.62 ps=6.62 $ switch in series with the limit sink, 440 uA/um at Vgs 4.0, nfet_g5v0d10v5 table
 xlimit pull limit_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=40 nf=4 ad=6.2 as=9.3 pd=41.24 ps=61.86 $ 20 times the 10 uA bias diode of W 2, 200 uA
-xreplica gate gate vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.9 ad=0.279 as=0.279 pd=2.42 ps=2.42 $ a 22nd of the switch, 4.9 to 5.6 mA at vout 1.25 V (power_path, tt and fast_hot)
+xreplica gate gate vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.9 ad=0.279 as=0.279 pd=2.42 ps=2.42 $ a 22nd of the switch, 4.6 to 6.4 mA at vout 1.25 V (power_path, drawn, slow_cold to fast_hot)
 
 * Filter the limit gate from nbias, so that the edges on pull do not kick the
 * shared bias through the 0.4 pF of xlimit's gate.

@@ -36,7 +36,7 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 **Benches that hold vout.** The feed-forward makes the pair follow a change of `sense` alone with a 100 ns lag. The `loop_delay`, `comparator` and `calibration` benches held `vout` while they ramped `sense`, which no longer happens in the channel, and `loop_delay` found no edge. Each now moves `vout` with `sense`, 2.85 V or 3.55 V above it, as the load does.
 
-**Current limit.** The switch's on-current was set by its resistance alone, so at the lowest `vout` it was largest: 10.2 mA at `vout` = 1.25 V and fast_hot in the `power_path` bench. The turn-on edge of the gate driver now pulls the gate down through a 200 uA sink and a replica of the switch from `vin`, a 22nd of its width, so the gate sits one replica Vsg below `vin`. The peak current at `vout` = 1.25 V is now 5.5 mA at tt and 6.3 mA at fast_hot (replica at a 25th), and the net charge at slow_cold with `vout` held at 3.92 V is 10.8 pC against 11.5 pC before.
+**Current limit.** The switch's on-current was set by its resistance alone, so at the lowest `vout` it was largest: 10.2 mA at `vout` = 1.25 V and fast_hot in the `power_path` bench. The turn-on edge of the gate driver now pulls the gate down through a 200 uA sink and a replica of the switch from `vin`, a 22nd of its width, so the gate sits one replica Vsg below `vin`. The peak current at `vout` = 1.25 V is now 4.6, 5.5 and 6.4 mA at slow_cold, tt and fast_hot (replica at a 22nd, drawn blocks), about 62 mV/ns on 102 pF at fast_hot, and the net charge at slow_cold with `vout` held at 3.92 V is 10.8 pC against 11.5 pC before.
 
 **Level-shifter node above vmax.** The cold-start stress run at fast_hot found `lsb` 0.9 V above `vmax` for about 1 ns at the end of each window, and 5.85 V across the level shifter's NMOS. The series pair of the NAND had `lsb` on top, so its channel followed `offh` up when `window` fell and coupled into `lsb`, which only a weak PMOS holds. `window` is now on top of the stack, and the `lsb` device keeps the middle node at `vss`.
 
