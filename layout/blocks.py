@@ -262,7 +262,7 @@ def draw_comparator(block, attempt):
 
     # The schematic names vout first, which is the top plate, so the bottom
     # plate is sense_in and drops straight to its track
-    cap_x, cap_y = in_x + 3.0, feed.y_top + 1.0
+    cap_x, cap_y = x0 + 1.0 + 0.175 + 3 * 1.0 + 3.0, feed.y_top + 1.0
     mim(block, cap_x, cap_y, 22, 22)  # xfeed_c
     drop_x = cap_x + 1.0
     box = (drop_x - 0.2, feed.track_y("sense_in") - 0.2, drop_x + 0.2, cap_y)
