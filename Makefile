@@ -84,14 +84,15 @@ power-up: rtl
 	mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW) power_up --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/power_up | tee build/review/power_up.log
 
-# crossings of the corners, each block's shortest bench once
+# crossings of the corners, each block's shortest bench once (the input peak
+# bears only on the power path)
 CROSSING_BENCHES := power_path comparator calibration sink
 crossings: rtl
 	mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner slow_cold --at temp=85 --samples 0 -j 8 --out build/review/cross_slow_hot | tee build/review/cross_slow_hot.log
 	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.62 --samples 0 -j 8 --out build/review/cross_fast_low_vdd | tee build/review/cross_fast_low_vdd.log
-	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner slow_cold --at vin_peak=5.5 --samples 0 -j 8 --out build/review/cross_slow_high_peak | tee build/review/cross_slow_high_peak.log
-	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner fast_hot --at vin_peak=4.5 --samples 0 -j 8 --out build/review/cross_fast_low_peak | tee build/review/cross_fast_low_peak.log
+	$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --at vin_peak=5.5 --samples 0 -j 8 --out build/review/cross_slow_high_peak | tee build/review/cross_slow_high_peak.log
+	$(SIGNOFF) sim $(REVIEW) power_path --corner fast_hot --at vin_peak=4.5 --samples 0 -j 8 --out build/review/cross_fast_low_peak | tee build/review/cross_fast_low_peak.log
 	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner tt_rc_high,tt_rc_low --samples 0 -j 8 --out build/review/cross_tt_rc | tee build/review/cross_tt_rc.log
 
 # mismatch beside the calibration rows: window path and sink full scale
