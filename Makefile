@@ -101,6 +101,7 @@ mismatch: rtl
 	$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --samples 10 -j 8 --out build/review/mismatch_power_path | tee build/review/mismatch_power_path.log
 	$(SIGNOFF) sim $(CONFIG) sink --corner tt,slow_cold,fast_hot --samples 20 -j 8 --out build/review/mismatch_sink | tee build/review/mismatch_sink.log
 
-# plot of the last channel run at tt
-plots:
+# plot of the last channel run at tt, and of the drawn core
+plots: layout
 	$(PYTHON) -m pegtrim.plot build/signoff/pegtrim.sim.channel/spec/channel/tt doc/channel_tt.png
+	$(PYTHON) layout/plot_core.py doc/core.png
