@@ -50,24 +50,25 @@ signoff: rtl layout
 clean:
 	rm -rf build
 
-# review runs outside the sign-off, into build/review/
+# review runs outside the sign-off, into build/review/; a missed row or a
+# failed run is printed and the next run goes on
 REVIEW := benches/review.toml
 review: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(REVIEW) loop_delay --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr6 | tee build/review/dr6.log
-	$(SIGNOFF) sim $(REVIEW) power_path --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr4 | tee build/review/dr4.log
-	$(SIGNOFF) sim $(REVIEW) comparator --corner slow_cold --samples 0 --at temp=-20,85 --at code=0,15,16,31 --out build/review/dr3 | tee build/review/dr3.log
-	$(SIGNOFF) sim $(REVIEW) calibration --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr1 | tee build/review/dr1.log
-	$(SIGNOFF) sim $(REVIEW) logic_cosim --corner tt --samples 0 --at pgood_phase=0,10n,0.25u,0.49u --out build/review/dr1_phase | tee build/review/dr1_phase.log
-	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at vdd_off=1 --out build/review/vdd_off | tee build/review/vdd_off.log
-	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tgap=14.51u --at gap=10u --out build/review/dr7 | tee build/review/dr7.log
-	$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tdip=14.51u --out build/review/dr8 | tee build/review/dr8.log
+	-$(SIGNOFF) sim $(REVIEW) loop_delay --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr6 | tee build/review/dr6.log
+	-$(SIGNOFF) sim $(REVIEW) power_path --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr4 | tee build/review/dr4.log
+	-$(SIGNOFF) sim $(REVIEW) comparator --corner slow_cold --samples 0 --at temp=-20,85 --at code=0,15,16,31 --out build/review/dr3 | tee build/review/dr3.log
+	-$(SIGNOFF) sim $(REVIEW) calibration --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr1 | tee build/review/dr1.log
+	-$(SIGNOFF) sim $(REVIEW) logic_cosim --corner tt --samples 0 --at pgood_phase=0,10n,0.25u,0.49u --out build/review/dr1_phase | tee build/review/dr1_phase.log
+	-$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at vdd_off=1 --out build/review/vdd_off | tee build/review/vdd_off.log
+	-$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tgap=14.51u --at gap=10u --out build/review/dr7 | tee build/review/dr7.log
+	-$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tdip=14.51u --out build/review/dr8 | tee build/review/dr8.log
 
 # pad on sense at 1, 2, 5 and 10 pF, highest one-cycle mean of each
 pads: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=95u --at rload=30k -j 6 --out build/review/pads_95u_30k | tee build/review/pads_95u_30k.log
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=50u --at rload=70k -j 6 --out build/review/pads_50u_70k | tee build/review/pads_50u_70k.log
+	-$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=95u --at rload=30k -j 6 --out build/review/pads_95u_30k | tee build/review/pads_95u_30k.log
+	-$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=50u --at rload=70k -j 6 --out build/review/pads_50u_70k | tee build/review/pads_50u_70k.log
 
 # operating range: band, output efficiency and load current at four load points
 RANGE_POINTS := 30u:30k 30u:70k 95u:30k 60u:70k
@@ -76,30 +77,30 @@ range: rtl
 	for point in $(RANGE_POINTS); do \
 	  current=$${point%:*}; load=$${point#*:}; \
 	  $(SIGNOFF) sim $(CONFIG) channel --corner tt,slow_cold,fast_hot --samples 0 --at iload=$$current --at rload=$$load -j 6 \
-	    --out build/review/range_$${current}_$${load} | tee build/review/range_$${current}_$${load}.log || exit 1; \
+	    --out build/review/range_$${current}_$${load} | tee build/review/range_$${current}_$${load}.log || echo "range run $$point failed"; \
 	done
 
 # cold start at every corner: vmax, junction bias and device voltages
 power-up: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(REVIEW) power_up --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/power_up | tee build/review/power_up.log
+	-$(SIGNOFF) sim $(REVIEW) power_up --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/power_up | tee build/review/power_up.log
 
 # crossings of the corners, each block's shortest bench once (the input peak
 # bears only on the power path)
 CROSSING_BENCHES := power_path comparator calibration sink
 crossings: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner slow_cold --at temp=85 --samples 0 -j 8 --out build/review/cross_slow_hot | tee build/review/cross_slow_hot.log
-	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.62 --samples 0 -j 8 --out build/review/cross_fast_low_vdd | tee build/review/cross_fast_low_vdd.log
-	$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --at vin_peak=5.5 --samples 0 -j 8 --out build/review/cross_slow_high_peak | tee build/review/cross_slow_high_peak.log
-	$(SIGNOFF) sim $(REVIEW) power_path --corner fast_hot --at vin_peak=4.5 --samples 0 -j 8 --out build/review/cross_fast_low_peak | tee build/review/cross_fast_low_peak.log
-	$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner tt_rc_high,tt_rc_low --samples 0 -j 8 --out build/review/cross_tt_rc | tee build/review/cross_tt_rc.log
+	-$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner slow_cold --at temp=85 --samples 0 -j 8 --out build/review/cross_slow_hot | tee build/review/cross_slow_hot.log
+	-$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.62 --samples 0 -j 8 --out build/review/cross_fast_low_vdd | tee build/review/cross_fast_low_vdd.log
+	-$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --at vin_peak=5.5 --samples 0 -j 8 --out build/review/cross_slow_high_peak | tee build/review/cross_slow_high_peak.log
+	-$(SIGNOFF) sim $(REVIEW) power_path --corner fast_hot --at vin_peak=4.5 --samples 0 -j 8 --out build/review/cross_fast_low_peak | tee build/review/cross_fast_low_peak.log
+	-$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner tt_rc_high,tt_rc_low --samples 0 -j 8 --out build/review/cross_tt_rc | tee build/review/cross_tt_rc.log
 
 # mismatch beside the calibration rows: window path and sink full scale
 mismatch: rtl
 	mkdir -p build/review
-	$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --samples 10 -j 8 --out build/review/mismatch_power_path | tee build/review/mismatch_power_path.log
-	$(SIGNOFF) sim $(CONFIG) sink --corner tt,slow_cold,fast_hot --samples 20 -j 8 --out build/review/mismatch_sink | tee build/review/mismatch_sink.log
+	-$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --samples 10 -j 8 --out build/review/mismatch_power_path | tee build/review/mismatch_power_path.log
+	-$(SIGNOFF) sim $(CONFIG) sink --corner tt,slow_cold,fast_hot --samples 20 -j 8 --out build/review/mismatch_sink | tee build/review/mismatch_sink.log
 
 # plot of the last channel run at tt, and of the drawn core
 plots: layout
