@@ -40,7 +40,7 @@ Xbit0 foot enable0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=9 nf=2 ad=0.1218 as=
 Xfoot_hold foot vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, absorbs the channel charge of the segments at each switching edge
 
 * Hold the foot at the reference
-Xpass sense enable_pass mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ thick oxide takes sense up to 5.5 V, about 60 mV drop at full scale
+Xpass sense enable_pass mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ thick oxide takes sense up to 5.5 V, W 20 keeps compliance at slow and 85 C (0.53 %, 5.7 % at W 10)
 Xcascode mid cascode_gate foot vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 1.6 uA/um at full scale, gm/ID about 17 at L 0.5, nfet_01v8 table
 
 * Bias the amplifier

@@ -82,9 +82,28 @@ Every binding row that has a bench is also met at slow_cold and fast_hot in the 
 
 The plot shows the `channel` run at tt of the same run, drawn with `python3 -m pegtrim.plot build/full2/spec/channel/tt doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us, `en` rises at 9.5 us, and the one-cycle means of `sense` stay inside the 0.30 to 0.55 V band.
 
+## Layout
+
+The five blocks of the core are drawn by `layout/core.py` (device and wiring functions) with the placement of each block in `layout/blocks.py`, `layout/power.py` and `layout/crossing.py`. `make layout` writes one GDS a block into `build/gds/`. Each drawn block has a configuration of kind `analog` in `signoff/` that checks it with KLayout's and Magic's DRC, matches it with netgen and simulates one row on its extracted netlist. The channel's own configuration, `signoff/pegtrim.toml`, simulates every row with the extracted netlists of these blocks (capacitance only), and keeps `sink_dac` and `output_cap` as schematics.
+
+| Block | Drawn size | Area | Matching and protection |
+|---|---|---|---|
+| `rect_switch` | 51.6 x 38.5 um | 1988 um² | Mp inside an n-well ring on `vmax` and a p+ ring on `vss`, reservoir MIM beside it |
+| `gate_driver` | 50.2 x 37.9 um | 1899 um² | turn-off nets kept in one routing channel |
+| `crossing_comparator` | 84.9 x 54.6 um | 4638 um² | bulk switches inside an n-well ring on `vmax` and a p+ ring on `vss` |
+| `headroom_comparator` | 48.4 x 70.7 um | 3424 um² | input pair ABBAABBA and pass devices ABBA with dummies, loads and mirrors common-centroid, feed-forward MIM above the pair |
+| `offset_trim` | 42.1 x 84.0 um | 3535 um² | 31 units and the reference in a 5 x 7 array with every bit centred, ring of dummies |
+| drawn core | | 15484 um² | |
+
+The areas are the `area_um2` figures of the `analog` configurations. `output_cap` (55 MIM units of 30 x 30 um, 49,500 um² of plate) and `sink_dac` are not drawn, so the channel's area is not known yet.
+
+![The drawn core](doc/core.png)
+
+`python3 layout/plot_core.py doc/core.png` draws the plot above from the GDS files (`make plots` runs it after `make layout`).
+
 ## Running it
 
-The kit, ngspice 45, Icarus Verilog and the sign-off command `signoff` must be installed (`signoff` is a tool that the project needs, not part of it). Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending`.
+The kit, ngspice 45, Icarus Verilog, Magic, netgen, KLayout, the Python packages gdstk and numpy, and the sign-off command `signoff` must be installed (`signoff` is a tool that the project needs, not part of it). Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending`.
 
 Run the main job, the `channel` bench at tt, which prints its figures:
 
@@ -94,7 +113,16 @@ Run the tests (pytest on the measurements, then `signoff run` on each configurat
 
     make check
 
-`make tables` rebuilds the device tables in `pegtrim/tables/`, and `make review` runs the design-review cases into `build/review/`.
+`make tables` rebuilds the device tables in `pegtrim/tables/`. The review runs write into `build/review/` and stop at no missed row:
+
+| Target | Runs |
+|---|---|
+| `make review` | the cases of the first review of the plan |
+| `make pads` | the pad on `sense` at 1, 2, 5 and 10 pF, at tt and fast_hot, 95 uA into 30 kOhm and 50 uA into 70 kOhm |
+| `make range` | the channel at four load points and three corners, with the band, output efficiency and load current of each |
+| `make power-up` | a cold start at each corner, with the peak of `vmax`, the forward bias of the switch's junctions and the worst voltage across each class of device (`pegtrim/stress.py`) |
+| `make crossings` | each block's shortest bench at the crossings of the corners |
+| `make mismatch` | the window path with 10 samples at slow_cold, and the sink's full scale with 20 samples at every corner |
 
 ## Documents
 

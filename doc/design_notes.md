@@ -86,6 +86,8 @@ In the drawn driver at slow_cold the level shifter's pull-down of `lsb`, a thick
 4. With its drain at `vdd`, the replica's drain-induced threshold shift left the cascode gate 40 to 50 mV low, and turn-on took 1.1 us. A low-threshold replica pass device and trimmed replica sizes give 120 to 308 ns at the three corners.
 5. The input pair's gate capacitance coupled tail movement into the 95 kOhm reference node, a 3 % error that decayed over about 0.5 us. A 5 pF PMOS gate capacitor now holds `reference`.
 
+6. At the crossing of the slow corner with 85 C (`make crossings`) the compliance at code 31 was 5.7 %, because the thick-oxide pass device, driven from 1.62 V, lost its overdrive at high temperature and took the headroom of the cascode. At W 20 um in place of 10 um it is 0.53 % there, and 0.062, 0.101 and 0.041 % at tt, slow_cold and fast_hot, with 108 to 111 fF on `sense` at 10 MHz.
+
 The bench drives `sense` with an ideal source through 50 ns edges, and uses gear integration because the trapezoidal rule rang by about 3 % in the source current while every node was steady.
 
 **Full-scale spread.** The first sink's reference diode (W 2 um, L 2 um) alone spreads 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reached 3.29 % against the stretch limit of 3 %. The regulated sink is worse: 5.51, 5.27 and 6.25 % at tt, slow_cold and fast_hot over 20 samples. Of that, the bias diode gives 1.4 %, and the amplifier's offset (1.8 mV on a 95 mV foot) 1.9 %. Larger amplifier loads halved the offset but raised the capacitance on `sense` to 114 to 140 fF and the settling to about 460 ns, so they were not kept.
