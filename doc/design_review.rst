@@ -62,3 +62,68 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - With the control supply absent and the input running, the level shifter's latch must settle with the switch gate at ``vmax``.
      - A weak PMOS with its gate on ``vdd`` pulls the latch to the off state while ``vdd`` is low.
      - ``review_channel`` at tt with ``vdd`` at 0 V for the first 2 us: the gate stays within 1 mV of ``vmax``. Passed.
+
+Second review
+-------------
+
+After the first whole channel, its netlists and runs that changed only the load or added a pad were read against the plan, and one more review had the specification, revision 2 of the plan and those netlists. A second reading of the plan added three cases (R2-1 to R2-3), which restate DR-16 and DR-12, DR-15 and the rule that the rows named extracted run on the drawn core. The figures in the last column come from the benches named there. "Drawn" means that every block of the core ran from its extracted netlist (capacitance only), with ``sink_dac`` and ``output_cap`` as schematics; ``make pads``, ``make range`` and ``make power-up`` ran with the comparator still as its schematic (commit 484a16b), because it was being redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 25 35
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and result
+   * - DR-10
+     - high
+     - With the ``vmax`` reservoir returned to ``vout`` and bulk switches that conduct only toward ``vmax``, every rise of ``vout`` at start-up lifted ``vmax``, to 5.79 V (tt) and 6.23 V (fast_hot).
+     - The reservoir is returned to ``vss``.
+     - ``power_path_start`` (block, cold start): ``vmax`` peaks at 4.24, 4.71 and 5.19 V at slow_cold, tt and fast_hot, 0.26 to 0.30 V below the input peak. ``make power-up``: see PU below. Passed.
+   * - DR-11
+     - medium
+     - The bulk-switch bias rode up with ``vmax`` at power-up, so ``vmax`` charged through the p+ junctions of Mp: ``vin`` − ``vmax`` reached 0.93 to 1.09 V.
+     - The ``vin``-side bulk switch has its own gate, pulled down by up to 0.25 mA while ``vin`` is more than about 0.2 V above ``vmax``.
+     - ``power_path_start``: 0.93, 1.02 and 1.09 V in the first input cycle (fast_hot, tt, slow_cold), 0.33 to 0.47 V in the second, and 0.43 to 0.56 V at each later turn-off near the peak, against 0.4 V. Failed. The first cycle needs a device that conducts below a PMOS threshold, and the turn-off an actively switched bulk device (design notes).
+   * - DR-12
+     - medium
+     - A feed-forward capacitor across the load carries the sink current after every gap, so about 30 pC of each pulse bypasses the tissue.
+     - No capacitor across the load. The feed-forward goes from ``vout`` into the pair's gate behind the pass device (1 pF and 40 kOhm).
+     - ``step`` reports ``iload_error_pct`` from 1 us after the gap, row ``step_load_current`` (at most 2 %). See the README for the figures of the sign-off run.
+   * - DR-13
+     - high
+     - The turn-off slope is largest at the lowest ``vout``: 10.2 mA and 115 mV/ns at code 0 into 30 kOhm, fast_hot.
+     - The turn-on edge pulls the gate down through a 200 uA sink and a replica of the switch from ``vin``, so the switch carries at most about 5 mA.
+     - ``power_path`` with ``vout`` held at 1.25 V, drawn: 4.6, 5.5 and 6.4 mA at slow_cold, tt and fast_hot (62 mV/ns on 102 pF at fast_hot), and a net charge of 10.8 pC at slow_cold with ``vout`` at 3.92 V. ``make range`` at 30 uA into 30 kOhm: see RANGE below. Passed.
+   * - DR-14
+     - low
+     - At 60 uA into 50 kOhm the crossing comparator's 60 uA sink ran for 27 % of the period, and the input overhead was 22 uA against 15 uA.
+     - The comparator sinks 2.5 uA until a peak latch arms a 40 uA sink.
+     - ``efficiency`` at 60 uA into 50 kOhm prints ``overhead_ua``, the input current that does not reach the load. The comparator now takes about 8 uA, and the held ``vmax`` 10 to 11 uA against 6. See the README for ``overhead_ua`` and ``total_pct``. Failed against 15 uA.
+   * - DR-15
+     - high
+     - The sink's segments were in triode at the regulated headroom: 86.3 uA at 0.35 V and 76.7 uA at 0.25 V for 95 uA.
+     - Triode segments on a foot regulated at 0.1 V behind a cascode and a 5 V pass device.
+     - ``sink``, row ``sink_compliance`` (at most 1 %): 0.062, 0.101 and 0.041 % at tt, slow_cold and fast_hot. Rows ``channel_load_current``, ``step_load_current`` and ``efficiency_load_current_*`` (at most 2 %) in the sign-off run. Passed.
+   * - DR-16
+     - medium
+     - With 2 pF on ``sense`` the highest one-cycle mean rose to 0.536 V at tt, 14 mV inside the band.
+     - 2 pF on ``sense`` and on ``vout`` in every channel bench, and the feed-forward of DR-12.
+     - ``channel`` at tt with the pads and the first cut: one-cycle means from 0.345 to 0.541 V. With the feed-forward: 0.368 to 0.373 V. ``make pads``: see PADS below. Passed.
+   * - R2-1
+     - high
+     - ``sense`` leaves the chip through a pad, its ESD devices and a lead, but the benches put only 25 fF on it.
+     - As DR-16 and DR-12.
+     - As DR-16.
+   * - R2-2
+     - high
+     - No row notices a sink that delivers too little current at the regulated headroom.
+     - As DR-15, with rows of the project's own on the load current and the sink's compliance.
+     - As DR-15. The fault ``sink_amplifier_inputs_swapped`` makes ``sink_compliance`` read 53 % at tt and is caught.
+   * - R2-3
+     - medium
+     - The rows that the specification calls extracted ran in a configuration of schematics.
+     - The core is drawn, each drawn block has a configuration of kind ``analog``, and ``signoff/pegtrim.toml`` simulates every row with the extracted blocks.
+     - ``signoff run`` on each configuration in ``signoff/``: DRC (KLayout and Magic) and LVS clean on all five blocks. The fault ``switch_gate_via_missing`` fails LVS of ``rect_switch`` and is caught.

@@ -3,7 +3,7 @@
 import itertools
 import math
 
-from core import (StubClash, Channel, Mos, place_row, row_width, row_nets, near_first, inverter_row,
+from core import (StubClash, first_clear, Channel, Mos, place_row, row_width, row_nets, near_first, inverter_row,
                   tap_strip, strap, finish, trunks, port_labels, mim, res_high_po)
 
 # Slots of the trim array, rows from the bottom, around the centre slot
@@ -99,15 +99,7 @@ def input_pair():
 
 
 def headroom_comparator(block):
-    """Try the orders of the tracks that both facing rows reach, and keep the
-    first in which no stub crosses another net's."""
-    for attempt in range(24):
-        try:
-            draw_comparator(block, attempt)
-            return
-        except StubClash:
-            block.clear()
-    raise RuntimeError("no order of the shared tracks is clear")
+    first_clear(block, draw_comparator, 24)
 
 
 # Gap taken off between the small devices on the output node, which keeps

@@ -149,6 +149,13 @@ def via2(block, x, y):
     block.rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via3(block, x, y, pad=0.2):
+    """met3 to met4, with a met3 pad of half-width pad."""
+    block.rect("met3", x - pad, y - pad, x + pad, y + pad)
+    block.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    block.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 # Devices
 
 class Mos:
@@ -508,6 +515,18 @@ def place_row(block, devices, x, y_floor=0.0, gap=0.6, sd_up=False, low=None, hi
     ceiling = high.y_top if high_nets else y + top
     return dict(low=low, high=high, right=cursor - gap, y=y, top=ceiling, device_top=y + top,
                 placed=placed)
+
+
+def first_clear(block, draw, attempts):
+    """Draw with each order of the shared tracks in turn, and keep the first in
+    which no stub crosses another net's."""
+    for attempt in range(attempts):
+        try:
+            draw(block, attempt)
+            return
+        except StubClash:
+            block.clear()
+    raise RuntimeError(f"no order of the shared tracks of {block.name} is clear")
 
 
 def strap(block, net, y, x_from, width=0.23):

@@ -2,7 +2,7 @@
 
 import itertools
 
-from core import (Mos, Channel, row_nets, place_row, row_width, tap_strip, guard_ring, mim, strap, finish, trunks,
+from core import (Mos, via3, Channel, row_nets, place_row, row_width, tap_strip, guard_ring, mim, strap, finish, trunks,
                   port_labels, snap)
 
 N = "nfet_g5v0d10v5"
@@ -11,12 +11,6 @@ P = "pfet_g5v0d10v5"
 # Space between the n and p halves of the core, and between its devices
 SPLIT = 1.3
 CORE_GAP = 0.45
-
-
-def via3(block, x, y):
-    block.rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    block.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    block.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 # Fill the implants across a row, since the gaps between devices are under

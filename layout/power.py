@@ -4,7 +4,7 @@ import itertools
 
 import gdstk
 
-from core import (StubClash, Channel, Mos, TRACK_PITCH, TAP_WIDTH, licon_row, licon_column,
+from core import (StubClash, first_clear, mim, via3, Channel, Mos, TRACK_PITCH, TAP_WIDTH, licon_row, licon_column,
                   mcon_column, mcon_row, via1, via2, guard_ring, kit_cell, pin_contact, place_row, row_nets, near_first,
                   tap_strip, strap, finish, trunks, port_labels)
 
@@ -16,36 +16,11 @@ from core import (StubClash, Channel, Mos, TRACK_PITCH, TAP_WIDTH, licon_row, li
 THICK_SD = 0.31
 
 
-def via3(block, x, y):
-    block.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    block.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    block.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def mim(block, x, y, width, length):
-    """cap_mim_m3_1 of width by length, bottom plate on met3, top plate on met4.
-
-    The vias keep 0.3 um inside the top plate, for its 0.14 um enclosure of
-    via3 and met4's own enclosure of them.
-    """
-    block.rect("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
-    block.rect("capm", x, y, x + width, y + length)
-    pitch = 0.8
-    count_x = int((width - 0.8) / pitch) + 1
-    count_y = int((length - 0.8) / pitch) + 1
-    for ix in range(count_x):
-        for iy in range(count_y):
-            cx = x + width / 2 + (ix - (count_x - 1) / 2) * pitch
-            cy = y + length / 2 + (iy - (count_y - 1) / 2) * pitch
-            block.rect("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
-    block.rect("met4", x + 0.1, y + 0.1, x + width - 0.1, y + length - 0.1)
-
-
 def via_stack(block, x, y, top="met3"):
     via1(block, x, y)
     via2(block, x, y)
     if top == "met4":
-        via3(block, x, y)
+        via3(block, x, y, pad=0.25)
 
 
 # Source or drain column contacted along its whole height, up to met1
@@ -248,15 +223,7 @@ def resistor_implants(block, x0, y0, x1, y1):
 
 
 def gate_driver(block):
-    """Try the orders of the tracks that both facing rows reach, and keep the
-    first in which no stub crosses another net's."""
-    for attempt in range(120):
-        try:
-            draw_driver(block, attempt)
-            return
-        except StubClash:
-            block.clear()
-    raise RuntimeError("no order of the shared tracks is clear")
+    first_clear(block, draw_driver, 120)
 
 
 def move_lane(block, trunk_x, net, avoid, supplies, distance=2.0):
