@@ -24,6 +24,8 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 
 The budget of 0.4 V is still missed in two places. In the first input cycle of a cold start `vmax` starts at 0 V and no PMOS conducts until `vin` is a threshold above it, so `vin` − `vmax` reaches 0.93 to 1.09 V. At each turn-off near the peak `vin` rises by the drop across the 50 ohm source while `xbin` refills `vmax` only with 0.3 to 0.5 V of forward bias, which gives 0.43 V (slow_cold), 0.50 V (tt) and 0.56 V (fast_hot). 2.9 pF more on `vmax`, pull-down trips at 0.12, 0.2 and 0.45 V, a stronger keeper and a later peak latch did not change it. Meeting it needs an actively switched `xbin` with a fast comparator, and the first cycle needs a device that conducts below a PMOS threshold, such as the kit's native NMOS. Neither was tried.
 
+**Window turn-off of the drawn power path.** Drawn, the crossing comparator turns `window` off in 2.02 ns at slow_cold (its own row, 2.2 ns), but 2.45 ns at tt and 2.60 ns at fast_hot, because its 40 uA sink slews `detect` at about 0.05 ns per fF. In `power_path` with every power block drawn, the crossing of `vin` through `vout` to the switch off took 2.65 ns at slow and 85 C, 2.67 ns at slow_cold with a 5.5 V peak, 2.83 ns at fast and 1.62 V, 2.83 ns at fast_hot with a 4.5 V peak and 2.71 to 2.79 ns at tt with high and low passives (`make crossings`), against the plan's 2.5 ns, which it names at slow_cold. The net charge still holds at those crossings (7.9 pC at slow and 85 C against 7.4 pC). A 50 uA strong sink and a first receiver PMOS of W 0.84 um brought the block alone to 1.89, 1.42 and 2.07 ns on a copy of its extracted netlist (tt, slow_cold, fast_hot), at a cost in input overhead that was not measured, and were not adopted.
+
 **Slow window turn-on.** The first crossing comparator took 2.9 ns to turn on at slow_cold. The `vin` edge coupled through the input device's gate capacitance into the common gate and moved it by about 0.13 V. A 53 fF capacitor from the common gate to `vout` holds it, and the turn-on is now 2.46 ns.
 
 **Receiver threshold.** The common-gate output `detect` rises only to `vin`, which can sit up to 1.6 V below `vmax`. The first inverter is ratioed to a low threshold and the `vin`-side sink runs at 60 uA, which keeps the window turn-off within 2.5 ns (1.89 ns at slow_cold).
@@ -71,6 +73,8 @@ In the drawn driver at slow_cold the level shifter's pull-down of `lsb`, a thick
 **Trim current mirrored into the output.** In the first cut the DAC's common current flowed through the loads and was mirrored three times into the output stage, so constant sinks on each load removed it. The third attempt has a 1:1 output stage and keeps the current in the loads, because with the sinks the losing load node collapsed to ground.
 
 **Hysteresis read differently by two benches.** The `calibration` bench read 1.3 to 1.9 times the hysteresis of the `comparator` bench for the same design (4.95 against 3.37 mV for the first cut at slow_cold, -20 C). The cause is the ramp rate, 50 mV/us against 1 mV/us. Near its threshold the comparator takes about 15 ns to trip, so a fast ramp carries each trip point 0.75 mV further, which reads as 1.5 mV more hysteresis. At tt the two benches read 3.73 and 2.21 mV, with both trip points moved by 0.7 to 0.8 mV in opposite directions. The `calibration` bench now ramps at 10 mV/us over ±45 mV and reads 2.52 mV against 2.21 mV. At slow_cold and 85 C the `comparator` bench then read 1.97 mV, below the 2 mV that the calibration budget assumes, so the hysteresis source was shortened from L 8 to L 7 um.
+
+**Hysteresis of the drawn comparator.** On its extracted netlist the comparator reads 2.14 mV of hysteresis in the `comparator` bench at tt, against 2.57 mV on its schematic, and 1.56 and 1.12 mV at tt with high and with low passives (`make crossings`), below the 2 mV that the calibration budget assumes. The `calibration` bench reads 2.77 and 2.75 mV at the same two crossings. At 1 mV/us the trip points are static, so the loss is not a delay. The cause is not found yet. The likeliest is kickback from the output onto `sense_in`, which now carries 65 fF of wiring, 41 fF of it to `vout` beside the feed-forward capacitor, and returns to `sense` only through 40 kOhm. The search still ends within 3.8 to 5.6 mV of the reference at those crossings, against 12 mV.
 
 ## Calibration logic and its harness
 
