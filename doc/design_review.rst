@@ -121,9 +121,49 @@ After the first whole channel, its netlists and runs that changed only the load 
      - high
      - No row notices a sink that delivers too little current at the regulated headroom.
      - As DR-15, with rows of the project's own on the load current and the sink's compliance.
-     - As DR-15. The fault ``sink_amplifier_inputs_swapped`` makes ``sink_compliance`` read 53 % at tt and is caught.
+     - As DR-15. The fault ``sink_pass_device_minimum_width`` makes ``sink_compliance`` read 41 to 57 % at the three corners (``sink``, patched copy) and is caught.
    * - R2-3
      - medium
      - The rows that the specification calls extracted ran in a configuration of schematics.
      - The core is drawn, each drawn block has a configuration of kind ``analog``, and ``signoff/pegtrim.toml`` simulates every row with the extracted blocks.
      - ``signoff run`` on each configuration in ``signoff/``: DRC (KLayout and Magic) and LVS clean on all five blocks. The fault ``switch_gate_via_missing`` fails LVS of ``rect_switch`` and is caught.
+   * - PADS
+     - (run)
+     - The band must keep its margin with the pad on ``sense`` from 1 to 10 pF.
+     - The feed-forward of DR-12.
+     - ``make pads``, drawn (95 uA into 30 kOhm with the comparator as its schematic): highest one-cycle mean 0.378, 0.370, 0.362 and 0.373 V at tt and 0.379, 0.371, 0.373 and 0.372 V at fast_hot for 1, 2, 5 and 10 pF. 50 uA into 70 kOhm: 0.380, 0.377, 0.369 and 0.367 V at tt, 0.381, 0.378, 0.370 and 0.370 V at fast_hot. Lowest one-cycle mean 0.354 V or more everywhere. The band keeps at least 0.12 V below 0.50 V at 10 pF, the largest pad run. Passed.
+   * - RANGE
+     - (run)
+     - The band and the load current over the operating range, with the pads.
+     - None needed inside the range that the input peak allows.
+     - ``make range``, drawn, highest and lowest one-cycle means, output efficiency and ``iload_error_pct`` at tt / slow_cold / fast_hot. 30 uA into 30 kOhm: 0.345 to 0.424, 0.344 to 0.422, 0.345 to 0.410 V, 70 %, 0.17 / 0.43 / 0.99 %. 30 uA into 70 kOhm: 0.348 to 0.389, 0.346 to 0.400, 0.351 to 0.393 V, 85 %, 0.16 / 0.37 / 1.06 %. 95 uA into 30 kOhm: 0.376 to 0.382, 0.352 to 0.390, 0.373 to 0.383 V, 88 %, 0.17 / 0.96 / 0.92 %. 60 uA into 70 kOhm: 0.342 to 0.361 V and 0.07 % at tt, 0.366 to 0.369 V and 0.99 % at fast_hot; at slow_cold ``sense`` falls to 0.131 V and the load current is 3.5 % short, because that load needs ``vout`` = 4.55 V from a 4.5 V peak. The output efficiency at 30 uA into 30 kOhm is 70 %, because the load then has only 0.9 V across it. Passed inside the range that the peak allows.
+   * - PU
+     - (run)
+     - A cold start at every corner: peak of ``vmax``, forward bias of the switch's p+ junctions, and device voltages (``signoff`` does not check them).
+     - DR-10 and DR-11, the NAND stack and ``lsb`` fixes in the design notes.
+     - ``make power-up``, drawn (sink at its earlier pass device): ``vmax`` peaks at 4.82, 4.30 and 5.31 V at tt, slow_cold and fast_hot, 0.17 to 0.19 V below the input peak. ``vin`` − ``vmax`` reaches 1.01, 1.07 and 0.91 V before ``en`` and 0.71, 0.56 and 0.82 V after it, ``vout`` − ``vmax`` 0.11 V at most. Every 5 V device stays within 5.5 V, and every 1.8 V device within 1.98 V, held for 1 ns, except four at fast_hot that read 1.985 V for about 1 ns when the sink turns on, because its foot dips 5 mV below ground. Failed on the junction bias, and by 5 mV on the 1.8 V rating at fast_hot.
+   * - CROSS
+     - (run)
+     - Each block's shortest bench at the crossings of the corners (slow at 85 C, fast at 1.62 V, slow with a 5.5 V peak, fast with a 4.5 V peak, tt with high and low passives).
+     - The sink's pass device was widened for the slow corner at 85 C.
+     - ``make crossings``, drawn. Calibration ends in 5.99 us with a residual of 3.8 to 5.6 mV everywhere. Net charge at least 7.9 pC. Window turn-off 2.65 to 2.83 ns, against the 2.5 ns that the plan names at slow_cold (design notes). Sink compliance 5.7 % at slow and 85 C with its first pass device, 0.53 % once widened, and 0.05 to 0.10 % elsewhere. The comparator's hysteresis reads 1.12 and 1.56 mV at tt with low and high passives in the ``comparator`` bench (2.75 and 2.77 mV in ``calibration``). Open on the window turn-off and the hysteresis.
+   * - MC
+     - (run)
+     - Mismatch beside the calibration rows.
+     - None.
+     - ``make mismatch``: the window path with 10 samples at slow_cold, drawn: net charge 10.4 to 10.6 pC, reverse charge 1.6 to 1.9 pC, turn-off 2.31 to 2.52 ns (one sample over 2.5 ns), turn-on 1.58 to 1.76 ns. The sink with 20 samples: full scale at 0.30 V within 5.51, 5.27 and 6.26 % at tt, slow_cold and fast_hot (the stretch row asks 3 % at tt), compliance within 0.15 %.
+   * - N-1
+     - medium
+     - The level shifter's ``lsb`` rose 0.9 V above ``vmax`` at the end of each window, 5.85 V across its NMOS, because the NAND's ``lsb`` device sat on top of the stack.
+     - ``window`` is now on top of the stack.
+     - ``make power-up`` at fast_hot: every 5 V device within 5.5 V. Passed.
+   * - N-2
+     - low
+     - The stack node of the driver's ``nand2`` floated 0.2 V below ground while ``active`` was low, 2.2 V across a 1.8 V device.
+     - ``demand`` drives the top input.
+     - ``make power-up``: no device of the driver over its rating. Passed.
+   * - N-3
+     - medium
+     - Drawn, the comparator and the gate driver are slower than their schematics, and the loop delay grows from 2.46 to 2.91 ns (schematic) to 3.88 to 4.63 ns (drawn).
+     - None yet. The band keeps its margin (PADS, RANGE), and the block rows of the comparator and driver are pending.
+     - ``loop_delay`` at tt, slow_cold and fast_hot: 2.49, 2.91 and 2.46 ns on the schematic, 3.88, 4.63 and 3.96 ns drawn. Failed against 2.5 ns.
