@@ -21,12 +21,12 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - high
      - While the trial centre lies within h/2 of the reference the comparator keeps its last output, so a search with 8 mV of hysteresis ends up to LSB + h (12.8 mV at 85 C) from the reference.
      - Hysteresis of 2 to 4 mV at every corner, and a budget of LSB(85 C) + h + DAC error of at most 11 mV.
-     - ``calibration`` prints ``hysteresis_mv`` beside ``residual_mv``. Nominal devices: 3.25 and 2.83 mV (tt), 4.13 and 3.70 mV (slow_cold, -20 C), 3.10 and 3.28 mV (fast_hot). The 20-sample rows at slow_cold (run full2): residual 1.7 to 6.2 mV, against 12 mV, with hysteresis 3.9 to 4.5 mV at -20 C and 3.1 to 3.4 mV at 85 C. The ``comparator`` bench reads 2.6 mV (-20 C) and 2.0 mV (85 C) for the same design. The residual passed. The hysteresis is above 4 mV at -20 C in the ``calibration`` bench, and the two benches disagree (see the design notes).
+     - ``calibration`` prints ``hysteresis_mv`` beside ``residual_mv``. Nominal devices: 3.25 and 2.83 mV (tt), 4.13 and 3.70 mV (slow_cold, -20 C), 3.10 and 3.28 mV (fast_hot). The 20-sample rows at slow_cold (run full2): residual 1.7 to 6.2 mV, against 12 mV, with hysteresis 3.9 to 4.5 mV at -20 C and 3.1 to 3.4 mV at 85 C. The ``comparator`` bench reads 2.6 mV (-20 C) and 2.0 mV (85 C) for the same design. The residual passed. The hysteresis is above 4 mV at -20 C in the ``calibration`` bench, and the two benches disagree (see the design notes). Later: the disagreement came from the ramp rate (50 against 1 mV/us). With the ``calibration`` bench at 10 mV/us and the hysteresis source at L 7 um, the schematic reads 2.21 to 2.90 mV (``comparator``) and 2.52 to 3.41 mV (``calibration``) at tt, slow_cold (-20 C and 85 C) and fast_hot. Drawn, the ``comparator`` bench reads 2.14 mV at tt and 1.12 to 1.56 mV at tt with low and high passives (CROSS in the second review, and the design notes). Residual 1.7 to 6.5 mV over 40 samples (CI run of commit 869a668). Open on the drawn hysteresis.
    * - DR-3
      - medium
      - Moving one unit of a steered DAC changes the difference by 2·I_unit, so a unit of 4 mV·gm gives 8 mV steps.
      - I_unit of about 2 mV·gm, and zero half a step below code 16.
-     - ``comparator`` at slow_cold, -20 C and 85 C, codes 0, 15, 16 and 31. Step at 15/16: 2.50 mV (-20 C) and 3.55 mV (85 C). Mean step from 0 to 31: 2.66 and 3.80 mV, with a range of -47 to +35 mV and -64 to +53 mV. Threshold at code 16: -4.2 and -2.7 mV, so zero lies above code 16 rather than half a step below it. The step is within 4.8 mV and the residual holds (DR-2), but the zero point and the smaller step at -20 C differ from the plan. Failed on the zero point.
+     - ``comparator`` at slow_cold, -20 C and 85 C, codes 0, 15, 16 and 31. Step at 15/16: 2.50 mV (-20 C) and 3.55 mV (85 C). Mean step from 0 to 31: 2.66 and 3.80 mV, with a range of -47 to +35 mV and -64 to +53 mV. Threshold at code 16: -4.2 and -2.7 mV, so zero lies above code 16 rather than half a step below it. The step is within 4.8 mV and the residual holds (DR-2), but the zero point and the smaller step at -20 C differ from the plan. Failed on the zero point. A p mirror at L 1 um moved it by 1.3 mV but added 0.5 ns of delay, and was not kept.
    * - DR-4
      - high
      - With the ``window`` path through the ``vdd`` domain a cycle returns 3.1 to 5.2 pC after ``vin`` falls below ``vout``, and the step to 51 uA into 70 kOhm stalls near 0.26 V at slow_cold.
@@ -41,12 +41,12 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - medium
      - A 10 uA comparator with a class-A output stage and the level shifter take 3.6 to 4.1 ns at tt.
      - 20 uA for the comparator with a push-pull output stage, and a crossing comparator that draws nothing from ``vdd``.
-     - ``loop_delay``, 100 mV/ns ramp on ``sense`` to the switch gate at ``vmax`` - 1 V: 3.04 ns at tt, 3.69 ns at slow_cold and 2.95 ns at fast_hot (comparator alone 2.50, 2.94 and 2.48 ns). The comparator was made slower to meet the offset spread. ``channel`` (run full2): ``ivdd_avg_ua`` 28.6 uA at tt, and the highest one-cycle mean is 0.432 V at fast_hot, inside the band. Failed on the delay budget.
+     - ``loop_delay``, 100 mV/ns ramp on ``sense`` to the switch gate at ``vmax`` - 1 V: 3.04 ns at tt, 3.69 ns at slow_cold and 2.95 ns at fast_hot (comparator alone 2.50, 2.94 and 2.48 ns). The comparator was made slower to meet the offset spread. ``channel`` (run full2): ``ivdd_avg_ua`` 28.6 uA at tt, and the highest one-cycle mean is 0.432 V at fast_hot, inside the band. Failed on the delay budget. Later, with the feed-forward and ``vout`` moving with ``sense`` in the bench: 2.49, 2.91 and 2.46 ns on the schematics, 3.88, 4.63 and 3.96 ns drawn (N-3). ``ivdd_avg_ua`` 32.7 uA at tt with the regulated sink. Still failed.
    * - DR-7
      - medium
      - A ``vmax`` decoupling capacitor to ground dumps ``C·|Vtp|`` into ``vout`` once a cycle, and ``vout`` drifts up while ``stim`` is low. The switch's p+/n-well junction forms a vertical PNP to the substrate that the MOS models do not show.
      - About 1 pF from ``vmax`` to ``vout``, the ``vin``-side bulk device sized for 1 mA at Vsg = 1.5 V, guard rings around the switch and the bulk pair, and at most 0.2 pC per cycle pumped.
-     - ``review_channel`` at tt with ``en`` high and ``stim`` low for 10 us: ``vout`` fell 0.21 V (the plan's bulk pair let it rise 0.83 V). ``power_path`` with ``demand`` low: -0.17, -0.15 and -0.19 pC per cycle at tt, slow_cold and fast_hot (the plan's pair gave 0.75, -0.12 and 0.59 pC). With ``vmax`` = the higher of ``vin`` and ``vout`` the capacitor passes C·(vin_peak - vout) from ``vin`` to ``vout`` in every cycle wherever it is returned, so ``vmax`` is now held near the input peak (design notes). This changes the plan and has not been reviewed. At turn-off ``vin`` still rises 0.52 V (tt) and 0.63 V (fast_hot) above ``vmax``, and the substrate current of that junction is not simulated. Passed on pumping, open on the junction.
+     - ``review_channel`` at tt with ``en`` high and ``stim`` low for 10 us: ``vout`` fell 0.21 V (the plan's bulk pair let it rise 0.83 V). ``power_path`` with ``demand`` low: -0.17, -0.15 and -0.19 pC per cycle at tt, slow_cold and fast_hot (the plan's pair gave 0.75, -0.12 and 0.59 pC). With ``vmax`` = the higher of ``vin`` and ``vout`` the capacitor passes C·(vin_peak - vout) from ``vin`` to ``vout`` in every cycle wherever it is returned, so ``vmax`` is now held near the input peak (design notes). This changes the plan and has not been reviewed. At turn-off ``vin`` still rises 0.52 V (tt) and 0.63 V (fast_hot) above ``vmax``, and the substrate current of that junction is not simulated. Passed on pumping, open on the junction (DR-11 of the second review).
    * - DR-8
      - low
      - A ``pgood`` dip during a 95 uA pulse holds the switch off while the sink keeps drawing, and ``vout`` decays to 0.06 V during the recalibration.
@@ -167,3 +167,9 @@ After the first whole channel, its netlists and runs that changed only the load 
      - Drawn, the comparator and the gate driver are slower than their schematics, and the loop delay grows from 2.46 to 2.91 ns (schematic) to 3.88 to 4.63 ns (drawn).
      - None yet. The band keeps its margin (PADS, RANGE), and the block rows of the comparator and driver are pending.
      - ``loop_delay`` at tt, slow_cold and fast_hot: 2.49, 2.91 and 2.46 ns on the schematic, 3.88, 4.63 and 3.96 ns drawn. Failed against 2.5 ns.
+   * - N-4
+     - low
+     - While ``sense`` is held low (start-up, 1 us after a gap) the sink's foot amplifier saturates, and on recovery the loop overcharges ``vout``: 4.3 V for 3.2 V at start-up, and one-cycle means near 0.7 V after a gap.
+     - None yet (design notes).
+     - ``channel`` at tt (CI run of commit 869a668): back in the band 2.8 us after ``en``. ``step``: ``recover_us`` 1.92 to 2.21 us against 5 us. Open.
+

@@ -54,33 +54,52 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 | `trim4` to `trim0`, `cal`, `done` | logic in | `vdd` | From `trim_cal` |
 | `demand` | logic out | `vdd` | Comparator output, the `cmp` input of `trim_cal` |
 
-## Results at tt
+## Results
 
-The figures below come from the spec table of the run `signoff run signoff/pegtrim.toml -j 8 --out build/full2`, on the schematic (every block as transistors with estimated wire loads, and the calibration logic through d_cosim). No layout is drawn yet, so no figure is extracted. Rows that the specification judges at slow_cold alone give their worst figure there.
+The figures below come from the sign-off table of the CI run of commit 869a668 (`bash .ci/run` in a fresh clone with an empty HOME, 1469 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| regulation_typical, mean of `sense` 10 to 15 us after `en`, 95 uA into 30 kOhm | 0.30 to 0.55 V | 0.393 V | tt | met (schematic) |
-| regulation_low, lowest one-cycle mean | at least 0.30 V | 0.349 V | tt | met (schematic) |
-| regulation_high, highest one-cycle mean | at most 0.55 V | 0.425 V | tt | met (schematic) |
-| control_current, mean `vdd` current while regulating | at most 40 uA | 28.6 uA | tt | met (schematic) |
-| load_step_recovery, 50 uA from 30 to 70 kOhm after a 1 us gap | at most 5 us | 0.15 us | tt | met (schematic) |
-| output_efficiency_60u_50k | at least 80 % | 87.3 % | tt | met (schematic) |
-| output_efficiency_95u_30k | at least 80 % | 87.0 % | tt | met (schematic) |
-| total_efficiency, 60 uA into 50 kOhm (stretch) | at least 40 % | 33.5 % | tt | missed (schematic) |
-| threshold_after_trim, 20 samples at -20 C and 85 C | at most 12 mV | 6.2 mV worst | slow_cold | met (schematic) |
-| threshold_before_trim, the same at the reset code (stretch) | at most 12 mV | 17.5 mV worst | slow_cold | missed (schematic) |
-| calibration_time, `done` after `pgood` | at most 8 us | 5.99 us | tt | met (schematic) |
-| sink_full_scale, 20 samples (stretch) | at most 3 % | 3.29 % worst | tt | missed (schematic) |
-| model_agreement | at most 3 points | not built | tt | pending |
-| logic_bench, logic_reset | 0 | not built | tt | pending |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | tt | pending |
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| regulation_typical, mean of `sense` 10 to 15 us after `en`, 95 uA into 30 kOhm | 0.30 to 0.55 V | 0.379 V | | | met |
+| regulation_low, lowest one-cycle mean | at least 0.30 V | 0.376 V | 0.351 V | 0.373 V | met |
+| regulation_high, highest one-cycle mean | at most 0.55 V | 0.382 V | 0.388 V | 0.382 V | met |
+| control_current, mean `vdd` current while regulating | at most 40 uA | 32.7 uA | (27.0 uA) | (43.6 uA) | met at tt, the only corner judged |
+| load_step_recovery, 50 uA from 30 to 70 kOhm after a 1 us gap | at most 5 us | 2.21 us | 1.92 us | 2.21 us | met |
+| output_efficiency_60u_50k | at least 80 % | 88.8 % | 88.8 % | 88.9 % | met |
+| output_efficiency_95u_30k | at least 80 % | 88.3 % | 88.3 % | 88.4 % | met |
+| total_efficiency, 60 uA into 50 kOhm (stretch) | at least 40 % | 35.7 % | 41.7 % | 31.1 % | missed at tt and fast_hot |
+| threshold_after_trim, 20 samples at -20 C and 85 C | at most 12 mV | | 6.53 mV worst | | met |
+| threshold_before_trim, the same at the reset code (stretch) | at most 12 mV | | 25.6 mV worst | | missed |
+| calibration_time, `done` after `pgood` | at most 8 us | 5.99 us | 5.99 us | 5.99 us | met |
+| sink_full_scale, 20 samples at 0.30 V (stretch) | at most 3 % | 5.51 % worst | | | missed |
+| channel_load_current (own row), load current against the programmed 95 uA | at most 2 % | 0.15 % | 0.98 % | 0.93 % | met |
+| step_load_current (own row), from 1 us after the gap | at most 2 % | 0.48 % | 0.46 % | 0.90 % | met |
+| efficiency_load_current_60u_50k (own row) | at most 2 % | 0.03 % | 0.80 % | 1.08 % | met |
+| efficiency_load_current_95u_30k (own row) | at most 2 % | 0.16 % | 1.09 % | 0.91 % | met |
+| sink_compliance (own row), current at 0.25 V against 1 V | at most 1 % | 0.062 % | 0.101 % | 0.041 % | met |
+| model_agreement | at most 3 points | not built | | | pending |
+| logic_bench, logic_reset | 0 | not built | | | pending |
+| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 
-Every binding row that has a bench is also met at slow_cold and fast_hot in the same run. The sink's current at a `sense` of 0.35 V is 86 to 88 uA for a programmed 95 uA (`iload_ua` of the `efficiency` bench), because its compliance falls short of 0.25 V.
+The input current that does not reach the load (`overhead_ua` of the `efficiency` bench) is 33.1 uA at tt, 29.0 uA at slow_cold and 37.1 uA at fast_hot at 60 uA into 50 kOhm, against the plan's 15 uA, which is why total efficiency misses its stretch limit.
+
+Each drawn block is also judged alone in its own configuration (limits of the project's own):
+
+| Block | Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| `rect_switch` | on-resistance at Vsg 3.5 V | at most 500 ohm | 340 ohm | 313 ohm | 369 ohm | met |
+| `gate_driver` | `demand` falling to the gate at `vmax` - 1 V | at most 0.5 ns | 0.66 ns | 0.93 ns | 0.57 ns | pending |
+| `crossing_comparator` | `vin` falling through `vout` to `window` falling | at most 2.2 ns at slow_cold | (2.45 ns) | 2.02 ns | (2.60 ns) | met at slow_cold, the only corner judged |
+| `headroom_comparator` | delay on a 100 mV/ns ramp of `sense` | at most 2.0 ns | 3.20 ns | 3.51 ns | 3.40 ns | pending |
+| `offset_trim` | threshold step from code 15 to 16 | 2 to 4.8 mV | 2.97 mV | 2.62 mV | 3.95 mV | met |
+
+The figures in parentheses are printed but not judged: they come from the block's run at tt and fast_hot before its row was limited to slow_cold. DRC (KLayout and Magic) and LVS (netgen) are clean on all five blocks. The two delay rows are missed because the plan's loop budget of 2.5 ns (comparator and gate path) is missed: the `loop_delay` bench reads 2.49, 2.91 and 2.46 ns on the schematics and 3.88, 4.63 and 3.96 ns drawn (tt, slow_cold, fast_hot), so drawing added 1.4 to 1.7 ns. The band does not depend on it as the plan feared, because the comparator sees each rise of `vout` directly through its feed-forward: with every block drawn the one-cycle means span 0.376 to 0.382 V, 0.351 to 0.388 V and 0.373 to 0.382 V at tt, slow_cold and fast_hot, and with every block as its schematic (`signoff sim signoff/pegtrim.toml channel --schematic`, same commit) 0.361 to 0.373 V, 0.356 to 0.360 V and 0.354 to 0.377 V. Drawing raised the highest one-cycle mean by 10, 28 and 6 mV.
 
 ![Start-up and regulation of the channel at tt](doc/channel_tt.png)
 
-The plot shows the `channel` run at tt of the same run, drawn with `python3 -m pegtrim.plot build/full2/spec/channel/tt doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us, `en` rises at 9.5 us, and the one-cycle means of `sense` stay inside the 0.30 to 0.55 V band.
+The plot shows a `channel` run at tt with every block drawn, drawn with `python3 -m pegtrim.plot RUN_FOLDER doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us and `en` rises at 9.5 us. `vout` then overshoots to 4.3 V at about 10.8 us, with `sense` near 1 V, while the sink's foot amplifier recovers from the saturation that the low `sense` of the start-up drove it into, and the one-cycle means of `sense` are back in the 0.30 to 0.55 V band from 12.3 us on.
+
+The review runs (`make pads`, `make range`, `make power-up`, `make crossings`, `make mismatch`) and their results are in the design review in `doc/`. In short: the band keeps at least 0.12 V of margin below 0.50 V with up to 10 pF on `sense` (the largest pad run), and with the pads over the operating range that the input peak allows; `vmax` peaks at 5.31 V at fast_hot and stays below the input peak; the forward bias of the switch's junctions still reaches 0.56 to 1.07 V against 0.4 V.
 
 ## Layout
 

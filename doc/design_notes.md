@@ -94,6 +94,8 @@ In the drawn driver at slow_cold the level shifter's pull-down of `lsb`, a thick
 
 The bench drives `sense` with an ideal source through 50 ns edges, and uses gear integration because the trapezoidal rule rang by about 3 % in the source current while every node was steady.
 
+**Overshoot after the sink has been starved.** While `sense` is held low, at start-up and for about 1 us after a gap, the sink cannot carry its current, and its foot amplifier saturates. When `sense` recovers, the sink takes about 1 us to return, and meanwhile the loop charges `vout` too far. In the `channel` run at tt of the CI run of commit 869a668, `vout` overshoots to 4.3 V at 10.8 us, with `sense` near 1 V, and the band holds from 12.3 us on. In the `step` bench the same effect lifts the one-cycle means of `sense` to about 0.7 V for 1 us after the gap, which sets `recover_us` (1.92 to 2.21 us). No clamp on the amplifier's output has been tried yet.
+
 **Full-scale spread.** The first sink's reference diode (W 2 um, L 2 um) alone spreads 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reached 3.29 % against the stretch limit of 3 %. The regulated sink is worse: 5.51, 5.27 and 6.25 % at tt, slow_cold and fast_hot over 20 samples. Of that, the bias diode gives 1.4 %, and the amplifier's offset (1.8 mV on a 95 mV foot) 1.9 %. Larger amplifier loads halved the offset but raised the capacitance on `sense` to 114 to 140 fF and the settling to about 460 ns, so they were not kept.
 
 1. First sink, L 2 um segments on the bias diode: 3.29 %.
