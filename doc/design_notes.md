@@ -11,6 +11,8 @@ Each note gives a failure met during design, its cause and the fix. Figures come
 3. W 0.42 um, L 2 um: 0.33 pC at fast_hot, `vmax` 3.25 V at slow_cold. Rejected.
 4. Held `vmax`. Both bulk switches take their gate from `bulk_gate`, one diode drop below `vmax`, so each conducts only toward `vmax`, and `vmax` holds the input peak instead of falling back to `vout`. The `vmax` capacitor (now 2.9 pF to `vout`) only carries the 0.36 pC that a turn-off takes from the gate. On the way, a 1 pF reservoir let the turn-off pull `vmax` 0.19 V below `vout`, and the `vin` edge coupled through the wide `vin`-side device lifted `bulk_gate` until `vmax` stopped recharging, which a 0.52 pF capacitor from `bulk_gate` to `vmax` fixed. The pumped charge is now -0.17, -0.15 and -0.19 pC (tt, slow_cold, fast_hot; the negative sign is the comparator's 2.5 uA bias), net charge at slow_cold 11.5 pC, and `vout` falls 0.21 V in the 10 us gap at tt. Kept.
 
+**vmax above the input peak.** With the reservoir on `vout`, every rise of `vout` at start-up lifted the held `vmax`, to 5.79 V at tt and 6.23 V at fast_hot, past the 5.5 V rating of Mp's gate and the chain. The reservoir now returns to `vss`, and `vmax` peaks at 4.30 to 5.31 V from a cold start over the corners (`make power-up`), 0.17 to 0.19 V below the input peak.
+
 The held `vmax` changes the plan. The bulk switches need a bias and ground, so they sit in `crossing_comparator` beside its sinks, and `rect_switch` keeps Mp and the reservoir. This change has not been reviewed. It also leaves two open points. At a cold start with `vout` at 0 V, `vin` runs about 1 V above `vmax` for the first 3 to 5 input cycles (the plan's pair lagged by 0.92 V in the first cycle only), and at turn-off near the peak `vin` still rises 0.52 V (tt) and 0.63 V (fast_hot) above `vmax` (the plan's pair reached 1.01 and 0.78 V). Both forward-bias Mp's source junction, whose vertical PNP the MOS models do not show.
 
 **Input overhead.** At 60 uA into 50 kOhm the first cut took 85 uA from `vin` for a 55 uA load. The crossing comparator's 60 uA sink from `vin` ran for the whole window. It now sinks 2.5 uA until a peak latch arms a 40 uA sink, once `vin` comes within about 0.12 V of `vmax`, and `detectb` clears the latch when the window closes. The block's `vin` current at `vout` = 3.3 V (`power_path`, tt) fell from 31.2 to 27.7 uA while conducting and from 24.8 to 20.0 uA idle, and the window still turns off within 1.80 ns at slow_cold. A 30 uA strong sink turned off in 2.13, 2.38 and 2.54 ns (slow_cold, tt, fast_hot), so 40 uA was kept. The held `vmax` still costs 10 to 11 uA against the planned 6: about 4 uA of bias diodes and leakage of `xbin`, 4 uA in the window and latch inverters, and the recharge after each pull-down.
