@@ -66,7 +66,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
 Second review
 -------------
 
-After the first whole channel, its netlists and runs that changed only the load or added a pad were read against the plan, and one more review had the specification, revision 2 of the plan and those netlists. A second reading of the plan added three cases (R2-1 to R2-3), which restate DR-16 and DR-12, DR-15 and the rule that the rows named extracted run on the drawn core. The figures in the last column come from the benches named there. "Drawn" means that every block of the core ran from its extracted netlist (capacitance only), with ``sink_dac`` and ``output_cap`` as schematics; ``make pads``, ``make range`` and ``make power-up`` ran with the comparator still as its schematic (commit 484a16b), because it was being redrawn.
+After the first whole channel, its netlists and runs that changed only the load or added a pad were read against the plan, and one more review had the specification, revision 2 of the plan and those netlists. A second reading of the plan added three cases (R2-1 to R2-3), which restate DR-16 and DR-12, DR-15 and the rule that the rows named extracted run on the drawn core. The figures in the last column come from the benches named there. "Drawn" means that every block of the core ran from its extracted netlist (capacitance only), with ``sink_dac`` and ``output_cap`` as schematics; ``make range``, ``make power-up`` and the 50 uA half of ``make pads`` ran on commit 484a16b, with the sink's first pass device (W 10 um). The 95 uA half of ``make pads`` ran on commit 8801ba4, with the comparator still as its schematic, because it was being redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ After the first whole channel, its netlists and runs that changed only the load 
      - (run)
      - The band must keep its margin with the pad on ``sense`` from 1 to 10 pF.
      - The feed-forward of DR-12.
-     - ``make pads``, drawn (95 uA into 30 kOhm with the comparator as its schematic): highest one-cycle mean 0.378, 0.370, 0.362 and 0.373 V at tt and 0.379, 0.371, 0.373 and 0.372 V at fast_hot for 1, 2, 5 and 10 pF. 50 uA into 70 kOhm: 0.380, 0.377, 0.369 and 0.367 V at tt, 0.381, 0.378, 0.370 and 0.370 V at fast_hot. Lowest one-cycle mean 0.354 V or more everywhere. The band keeps at least 0.12 V below 0.50 V at 10 pF, the largest pad run. Passed.
+     - ``make pads``, drawn (95 uA into 30 kOhm with the comparator as its schematic, commit 8801ba4): highest one-cycle mean 0.378, 0.370, 0.362 and 0.373 V at tt and 0.379, 0.371, 0.373 and 0.372 V at fast_hot for 1, 2, 5 and 10 pF. 50 uA into 70 kOhm: 0.380, 0.377, 0.369 and 0.367 V at tt, 0.381, 0.378, 0.370 and 0.370 V at fast_hot. Lowest one-cycle mean 0.354 V or more everywhere. The band keeps at least 0.12 V below 0.50 V at 10 pF, the largest pad run. Passed.
    * - RANGE
      - (run)
      - The band and the load current over the operating range, with the pads.
