@@ -97,44 +97,33 @@ class Block:
 # Contacts and vias
 
 # Contacts centred in a span, as many as fit
-def licon_row(block, x0, x1, y_center, pitch=0.34):
-    count = max(1, int((x1 - x0 - 0.17) / pitch + 1e-6) + 1)
+def cut_line(block, layer, low, high, center, pitch, along_x):
+    count = max(1, int((high - low - 0.17) / pitch + 1e-6) + 1)
     span = (count - 1) * pitch + 0.17
-    start = (x0 + x1) / 2 - span / 2
+    start = (low + high) / 2 - span / 2
     for index in range(count):
-        x = start + index * pitch
-        block.rect("licon", x, y_center - 0.085, x + 0.17, y_center + 0.085)
+        offset = start + index * pitch
+        if along_x:
+            block.rect(layer, offset, center - 0.085, offset + 0.17, center + 0.085)
+        else:
+            block.rect(layer, center - 0.085, offset, center + 0.085, offset + 0.17)
     return start, start + span
+
+
+def licon_row(block, x0, x1, y_center, pitch=0.34):
+    return cut_line(block, "licon", x0, x1, y_center, pitch, True)
 
 
 def licon_column(block, x_center, y0, y1, pitch=0.34):
-    count = max(1, int((y1 - y0 - 0.17) / pitch + 1e-6) + 1)
-    span = (count - 1) * pitch + 0.17
-    start = (y0 + y1) / 2 - span / 2
-    for index in range(count):
-        y = start + index * pitch
-        block.rect("licon", x_center - 0.085, y, x_center + 0.085, y + 0.17)
-    return start, start + span
+    return cut_line(block, "licon", y0, y1, x_center, pitch, False)
 
 
 def mcon_column(block, x_center, y0, y1):
-    count = max(1, int((y1 - y0 - 0.17) / 0.36 + 1e-6) + 1)
-    span = (count - 1) * 0.36 + 0.17
-    start = (y0 + y1) / 2 - span / 2
-    for index in range(count):
-        y = start + index * 0.36
-        block.rect("mcon", x_center - 0.085, y, x_center + 0.085, y + 0.17)
-    return start, start + span
+    return cut_line(block, "mcon", y0, y1, x_center, 0.36, False)
 
 
 def mcon_row(block, x0, x1, y_center):
-    count = max(1, int((x1 - x0 - 0.17) / 0.36 + 1e-6) + 1)
-    span = (count - 1) * 0.36 + 0.17
-    start = (x0 + x1) / 2 - span / 2
-    for index in range(count):
-        x = start + index * 0.36
-        block.rect("mcon", x, y_center - 0.085, x + 0.17, y_center + 0.085)
-    return start, start + span
+    return cut_line(block, "mcon", x0, x1, y_center, 0.36, True)
 
 
 def via1(block, x, y):

@@ -169,7 +169,7 @@ def channel_figures(folder, enable):
     report("ivdd_avg_ua", 1e6 * mean(time, wave["ivdd"], enable + 10e-6, enable + 15e-6))
     report("iload_error_pct", current_error_pct(time, wave["iload"], wave["programmed"],
                                                 enable + 10e-6, enable + 15e-6))
-    first, stop = cycle_window(enable + 10e-6, 67)
+    first, stop = cycle_window(enable + 10e-6, int(5e-6 / INPUT_PERIOD))
     report("output_pct", output_efficiency(time, wave["vout"], wave["sense"], wave["iload"], first, stop))
 
 

@@ -138,37 +138,42 @@ def voltage(wave, node):
     return wave[key]
 
 
-def held(time, values, hold=HOLD, grid=GRID):
-    """Lowest value over every window of length hold, on a uniform grid."""
-    uniform = np.arange(time[0], time[-1], grid)
-    samples = np.interp(uniform, time, values)
-    width = max(1, int(round(hold / grid)))
-    if len(samples) <= width:
+def held(values, width):
+    """Lowest value over every window of width samples."""
+    if len(values) <= width:
         raise StressError("the run is shorter than the hold time")
-    return uniform[:-width + 1 or None], np.lib.stride_tricks.sliding_window_view(samples, width).min(axis=1)
+    return np.lib.stride_tricks.sliding_window_view(values, width).min(axis=1)
 
 
-def worst_stress(devices, wave):
+def worst_stress(devices, wave, hold=HOLD, grid=GRID):
     """Worst held |Vgs|, |Vgd|, |Vds| and bulk-junction voltage of every device class,
     each with the device, the time and the instantaneous peak of that class."""
     time = wave["time"]
+    uniform = np.arange(time[0], time[-1], grid)
+    width = max(1, int(round(hold / grid)))
+
+    # resample each node once, because many devices share a node
+    nodes = {n for _, _, terminals in devices for n in terminals}
+    resampled = {n: np.interp(uniform, time, voltage(wave, n) * np.ones_like(time)) for n in nodes}
+
     pairs = {"vgs": (1, 2), "vgd": (1, 0), "vds": (0, 2), "vbulk": None}
     worst = {}
-    for path, kind, nodes in devices:
-        v = [voltage(wave, n) * np.ones_like(time) for n in nodes]
+    for path, kind, terminals in devices:
+        v = [resampled[n] for n in terminals]
         for label, pair in pairs.items():
             if pair:
                 stress = np.abs(v[pair[0]] - v[pair[1]])
             else:
                 stress = np.maximum.reduce([np.abs(v[3] - v[k]) for k in (0, 1, 2)])
-            starts, level = held(time, stress)
+            level = held(stress, width)
             index = int(np.argmax(level))
             key = (kind, label)
-            peak = max(float(stress.max()), worst.get(key, (0, "", 0, 0))[3])
-            if key not in worst or level[index] > worst[key][0]:
-                worst[key] = (float(level[index]), path, float(starts[index]), peak)
+            previous = worst.get(key)
+            peak = max(float(stress.max()), previous[3] if previous else 0.0)
+            if previous is None or level[index] > previous[0]:
+                worst[key] = (float(level[index]), path, float(uniform[index]), peak)
             else:
-                worst[key] = worst[key][:3] + (peak,)
+                worst[key] = previous[:3] + (peak,)
     return worst
 
 
@@ -213,7 +218,7 @@ def main(argv):
         over += value > rating + TOLERANCE
         print(f"{name}_v = {value:.4g}")
         print(f"  held {HOLD * 1e9:g} ns, {flag} the {rating} V rating (+{TOLERANCE * 1e3:g} mV), {path} from {when * 1e6:.3f} us;"
-              f" instantaneous peak of the class {peak:.3g} V")
+              f" peak of the class on a {GRID * 1e12:g} ps grid {peak:.3g} V")
     print(f"devices_over_rating = {over}")
     for name, value in junction_bias(wave, enable).items():
         print(f"{name} = {value:.4g}")
