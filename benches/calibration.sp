@@ -47,7 +47,7 @@ xtrim trim4 trim3 trim2 trim1 trim0 loadp loadn nbias vdd 0 offset_trim
 xlogic clock pgood demand trim4 trim3 trim2 trim1 trim0 cal done vbench 0 logic_harness
 
 * channel load on demand
-xdriverload vbench demand 0 0 vdd vdd driver_in sky130_fd_sc_hd__nand2_1
+xdriverload demand vbench 0 0 vdd vdd driver_in sky130_fd_sc_hd__nand2_2
 
 .tran 2n {tsecond + 2 * ramp + 0.2u}
 

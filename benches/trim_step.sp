@@ -53,7 +53,7 @@ xcomparator sense vout vref cal demand loadp loadn nbias vdd vss headroom_compar
 xtrim trim4 trim3 trim2 trim1 trim0 loadp loadn nbias vdd vss offset_trim
 
 * Channel load on demand
-xand demand vdd_bench vss vss vdd_bench vdd_bench active_demand sky130_fd_sc_hd__and2_1
+xdriver_nand demand vdd_bench vss vss vdd_bench vdd_bench driver_off sky130_fd_sc_hd__nand2_2
 xbuf_cmp demand vss vss vdd_bench vdd_bench cmp sky130_fd_sc_hd__buf_1
 
 .control

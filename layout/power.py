@@ -15,6 +15,10 @@ from core import (StubClash, first_clear, mim, via3, Channel, Mos, TRACK_PITCH, 
 # Mp gains in the p+ area that can inject into its well.
 THICK_SD = 0.31
 
+# Space between the last thick-oxide device and a thin-oxide one in a row,
+# beyond the row's own gap, for the HVI edge between them
+HV_GAP = 1.5
+
 
 def via_stack(block, x, y, top="met3"):
     via1(block, x, y)
@@ -158,10 +162,10 @@ def thick(kind, w, l, columns, gates, **options):
 # output, and gives its output from the foot of Y to the channel below, so
 # that offb stays within one channel.
 CELL_PINS = {
-    "sky130_fd_sc_hd__nand2_1": {"A": (1.11, 1.2, "low"), "B": (0.26, 1.19, "low"), "Y": (0.7, 2.0, "high")},
+    "sky130_fd_sc_hd__nand2_2": {"A": (1.39, 1.2, "low"), "B": (0.465, 1.2, "low"), "Y": (0.68, 2.0, "high")},
     "sky130_fd_sc_hd__inv_1": {"A": (0.445, 1.23, "high"), "Y": (0.885, 0.54, "low")},
 }
-CELL_WIDTH = {"sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__inv_1": 1.38}
+CELL_WIDTH = {"sky130_fd_sc_hd__nand2_2": 2.3, "sky130_fd_sc_hd__inv_1": 1.38}
 
 
 def logic_cells(block, x, y, cells, low, high):
@@ -261,12 +265,12 @@ def draw_driver(block, attempt):
     ports = ["active", "demand", "window", "gate", "vin", "vmax", "nbias", "vdd", "vss"]
     supplies = ("vdd", "vss", "vmax")
     x0 = 1.0
-    critical = ["offb", "lsb", "offh", "onh", "gate"]
+    critical = ["offb", "onh", "mid", "gate", "lsb", "offh"]
 
     # Limit sink beside the filter resistor, under their own substrate tap
-    # xlimit is kept out of the turn-off row, because its 10 um fingers would
-    # lift every gate track of that row by 6 um.
-    sink = [thick("nfet_g5v0d10v5", 10, 2, ["vss", "pull", "vss", "pull", "vss"], ["limit_gate"] * 4)]  # xlimit
+    # xlimit is kept out of the turn-off row, because its 9 um fingers would
+    # lift every gate track of that row by 5 um.
+    sink = [thick("nfet_g5v0d10v5", 9, 2, ["vss", "pull", "vss"], ["limit_gate"] * 2)]  # xlimit
     row = place_row(block, sink, x0 + 1.0, 0.0, high_nets=["nbias", "limit_gate"])
     block.rect("hvntm", x0 + 1.0 - 0.185, row["y"] - 0.185, row["right"] + 0.185, row["y"] + sink[0].w + 0.185)
     sink_high = row["high"]
@@ -297,23 +301,27 @@ def draw_driver(block, attempt):
     strap(block, "vss", floor + 0.265, right - 1.0)
 
     # Thick-oxide n row of the level shifter, NAND and chain, kit cells beside it
-    # The kit cells share the row's channels, and xnb sits next to them,
-    # because the NAND's small output device is slowed most by the wire on offb.
+    # The kit cells share the row's channels, and xnb and xnl sit next to them,
+    # because the NAND's output is slowed most by the wire on offb. The
+    # thin-oxide xnl ends the row, outside the HVI.
     n_row = [
-        thick("nfet_g5v0d10v5", 3, 0.5, ["gate", "pull"], ["onh"]),  # xn2
+        thick("nfet_g5v0d10v5", 1.5, 0.5, ["gate", "pull"], ["onh"]),  # xn2
         thick("nfet_g5v0d10v5", 4, 0.5, ["onh", "vss"], ["offh"]),  # xn1
+        thick("nfet_g5v0d10v5", 4, 0.5, ["mid", "onh", "mid", "onh", "mid", "onh", "mid"], ["vdd"] * 6),  # xnf
         thick("nfet_g5v0d10v5", 3, 0.5, ["offh", "stack", "vss"], ["window", "lsb"]),  # xnn1, xnn2
         thick("nfet_g5v0d10v5", 0.42, 0.5, ["lsb", "vss"], ["lsa"]),  # xnh
-        thick("nfet_g5v0d10v5", 2, 0.5, ["vss", "lsa", "vss"], ["on", "on"]),  # xna
-        thick("nfet_g5v0d10v5", 2, 0.5, ["vss", "lsb", "vss"], ["offb", "offb"]),  # xnb
+        thick("nfet_g5v0d10v5", 1, 0.5, ["vss", "lsa", "vss"], ["on", "on"]),  # xna
+        thick("nfet_g5v0d10v5", 1, 0.5, ["vss", "lsb", "vss"], ["offb", "offb"]),  # xnb
+        HV_GAP,
+        Mos("nfet_01v8", 3, 0.15, ["vss", "mid", "vss"], ["offb", "offb"]),  # xnl
     ]
     # The p row takes its gates from bars below the diffusion, so that every
     # net of the turn-off path meets the p row in the one channel under it.
     p_row = [
-        thick("pfet_g5v0d10v5", 0.9, 0.5, ["gate", "vin"], ["gate"], low_gates={"gate"}),  # xreplica
+        thick("pfet_g5v0d10v5", 0.42, 0.5, ["gate", "vin"], ["gate"], low_gates={"gate"}),  # xreplica
         thick("pfet_g5v0d10v5", 3, 0.5, ["vmax", "gate", "vmax", "gate", "vmax"], ["onh"] * 4,
             low_gates={"onh"}),  # xp2
-        thick("pfet_g5v0d10v5", 2, 0.5, ["onh", "vmax"], ["offh"], low_gates={"offh"}),  # xp1
+        thick("pfet_g5v0d10v5", 1, 0.5, ["onh", "vmax"], ["offh"], low_gates={"offh"}),  # xp1
         thick("pfet_g5v0d10v5", 2, 0.5, ["vmax", "offh", "vmax"], ["lsb", "window"],
             low_gates={"lsb", "window"}),  # xpn1, xpn2
         thick("pfet_g5v0d10v5", 0.42, 1, ["vmax", "lsb"], ["lsa"], low_gates={"lsa"}),  # xpb
@@ -335,17 +343,19 @@ def draw_driver(block, attempt):
     middle = above + list(orders[attempt % len(orders)]) + below
 
     # Tracks under the n row, grouped by the direction of their edge
-    low_nets = ["lsb", "onh", "vss", "offh", "gate", "lsa", "pull", "stack", "on", "demand", "active"]
+    low_nets = ["lsb", "onh", "mid", "vss", "offh", "gate", "lsa", "pull", "stack", "on", "demand", "active"]
     assert set(row_nets(n_row)[0]) <= set(low_nets)
     n_floor = floor + 1.0
     low = Channel(low_nets, n_floor + 0.35 + len(low_nets) * TRACK_PITCH)
     row = place_row(block, n_row, x0 + 1.0, gap=1.0, low=low, high_nets=middle, critical=critical)
-    tallest = max(device.w for device in n_row)
-    block.rect("hvntm", x0 + 1.0 - 0.185, row["y"] - 0.185, row["right"] + 0.185, row["y"] + tallest + 0.185)
+    thick_devices = [device for device in n_row if isinstance(device, Mos) and device.kind == "nfet_g5v0d10v5"]
+    tallest = max(device.w for device in thick_devices)
+    thick_right = max(x + device.width for device, x in row["placed"] if device in thick_devices)
+    block.rect("hvntm", x0 + 1.0 - 0.185, row["y"] - 0.185, thick_right + 0.185, row["y"] + tallest + 0.185)
     logic_x = row["right"] + 2.5
-    hv_right = row["right"] + 0.8
+    hv_right = thick_right + 0.8
     cells = [
-        ("sky130_fd_sc_hd__nand2_1", {"A": "demand", "B": "active", "Y": "offb"}),
+        ("sky130_fd_sc_hd__nand2_2", {"A": "demand", "B": "active", "Y": "offb"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "offb", "Y": "on"}),
     ]
     logic_cells(block, logic_x, low.y_top + 0.6, cells, low, row["high"])

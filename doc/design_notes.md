@@ -40,7 +40,7 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 **Benches that hold vout.** The feed-forward makes the pair follow a change of `sense` alone with a 100 ns lag. The `loop_delay`, `comparator` and `calibration` benches held `vout` while they ramped `sense`, which no longer happens in the channel, and `loop_delay` found no edge. Each now moves `vout` with `sense`, 2.85 V or 3.55 V above it, as the load does.
 
-**Current limit.** The switch's on-current was set by its resistance alone, so at the lowest `vout` it was largest: 10.2 mA at `vout` = 1.25 V and fast_hot in the `power_path` bench. The turn-on edge of the gate driver now pulls the gate down through a 200 uA sink and a replica of the switch from `vin`, a 22nd of its width, so the gate sits one replica Vsg below `vin`. The peak current at `vout` = 1.25 V is now 4.6, 5.5 and 6.4 mA at slow_cold, tt and fast_hot (replica at a 22nd, drawn blocks), about 62 mV/ns on 102 pF at fast_hot, and the net charge at slow_cold with `vout` held at 3.92 V is 10.8 pC against 11.5 pC before.
+**Current limit.** The switch's on-current was set by its resistance alone, so at the lowest `vout` it was largest: 10.2 mA at `vout` = 1.25 V and fast_hot in the `power_path` bench. The turn-on edge of the gate driver now pulls the gate down through a 200 uA sink and a replica of the switch from `vin`, a 22nd of its width, so the gate sits one replica Vsg below `vin`. The peak current at `vout` = 1.25 V is now 4.6, 5.5 and 6.4 mA at slow_cold, tt and fast_hot (replica at a 22nd, drawn blocks), about 62 mV/ns on 102 pF at fast_hot, and the net charge at slow_cold with `vout` held at 3.92 V is 10.8 pC against 11.5 pC before. That sink ran from `vin` for as long as the switch conducted and drew 5.4 uA at 60 uA into 50 kOhm (tt), none of which reaches `vout`. The replica is now at the least width, a 48th of the switch, with a 90 uA sink. The driver then draws 2.4 uA from `vin`, and the peak current is 4.6, 5.4 and 6.0 mA at slow_cold, tt and fast_hot (drawn driver, `vout` held at 1.25 V).
 
 **Level-shifter node above vmax.** The cold-start stress run at fast_hot found `lsb` 0.9 V above `vmax` for about 1 ns at the end of each window, and 5.85 V across the level shifter's NMOS. The series pair of the NAND had `lsb` on top, so its channel followed `offh` up when `window` fell and coupled into `lsb`, which only a weak PMOS holds. `window` is now on top of the stack, and the `lsb` device keeps the middle node at `vss`.
 
@@ -51,8 +51,10 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 3. Drawn gate driver with the turn-off nets in one channel, gates taken from one side and 0.31 um source and drain columns: 0.66 ns at tt against 0.46 ns on the schematic, a gain of only 0.03 ns over the first placement. Removing all wiring capacitance gives 0.47 ns, so the rest needs a faster circuit.
 4. Gate driver with a nand2_2, the level shifter's `lsb` pull-down at W 8 um, the `lsb` device of the window NAND at W 1.5 um and the chain's first NMOS at W 8 um (`driver_delay`, schematic): 0.36, 0.50 and 0.32 ns at tt, slow_cold and fast_hot against 0.455, 0.626 and 0.399 ns. The drawn block adds 0.2 to 0.3 ns, so it would still miss 0.5 ns at slow_cold, and it was not redrawn. The `lsb` pull-down alone at W 8 um, with the nand2_1, was slower (0.70 ns), because the NAND then drives a larger gate.
 5. As 4 with the `lsb` pull-down at W 12 um and the window NAND's PMOS at W 4 um: 0.35, 0.51 and 0.30 ns, and the turn-on slower by 0.3 ns. Not kept.
+6. A thick-oxide NMOS from `onh` to ground with its gate on `offb`, W 8 to 16 um: 0.82 to 0.91 ns at slow_cold on the schematic, slower than before. Its gate loaded the NAND, so `offb` took 0.24 to 0.35 ns, and at 1.62 V it sank only about 50 uA/um against `xp1`.
+7. Kept for the driver: `offb` pulls `onh` down through a thin-oxide NMOS (W 6 um, L 0.15 um) under a thick-oxide cascode (W 24 um) whose gate sits on `vdd`, so the turn-off edge passes neither the level shifter nor the window NAND, and the cascode keeps the thin device below `vdd`. The NAND is a nand2_2, the shifter's inputs are at W 2 um and `xp1` at W 1 um. `driver_delay` reads 0.299, 0.447 and 0.244 ns drawn (0.229, 0.333 and 0.190 ns on the schematic) at tt, slow_cold and fast_hot, and the loop delay falls from 3.88 to 4.63 ns to 3.54 to 4.16 ns. The turn-on slowed to 2.4 to 2.75 ns, and the window turn-on at slow_cold to 2.42 ns, within its 3 ns. The turn-off now fights `xp1` for about 0.5 ns, which with the cascode's drain capacitance costs 1.05 uA more from `vmax`. A PMOS from `vmax` to `offh` driven from `onh`, meant to end that fight early, changed the delay by 5 ps and was not kept.
 
-In the drawn driver at slow_cold the level shifter's pull-down of `lsb`, a thick-oxide NMOS driven from 1.62 V against the cross-coupled PMOS, takes 0.36 ns of the 0.93 ns, and the NAND with `window` another 0.25 ns. The comparator, drawn, takes 3.2 to 3.5 ns, of which the wiring on its output node alone costs 0.44 ns at tt.
+Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at slow_cold, a thick-oxide NMOS driven from 1.62 V against the cross-coupled PMOS, took 0.36 ns of the 0.93 ns, and the NAND with `window` another 0.25 ns. The comparator, drawn, takes 3.2 to 3.5 ns, of which the wiring on its output node alone costs 0.44 ns at tt.
 
 **Trim zero above code 16.** The threshold at code 16 sits at -4.2 mV (-20 C) and -2.7 mV (85 C) in the `comparator` bench at slow_cold, where the plan puts zero half a step below code 16 (about +1.5 mV). The offset is systematic, from the output stage's mirrors. With the p mirror at L 1 um (W 8 um) in place of L 0.5 um it moved to -2.9 and -1.8 mV, but the delay rose by 0.5 ns, so it was not kept. The search still ends within 3.9 mV of the reference at every corner on nominal devices, so the zero costs only a few mV of trim range.
 
@@ -96,7 +98,11 @@ In the drawn driver at slow_cold the level shifter's pull-down of `lsb`, a thick
 
 The bench drives `sense` with an ideal source through 50 ns edges, and uses gear integration because the trapezoidal rule rang by about 3 % in the source current while every node was steady.
 
-**Overshoot after the sink has been starved.** While `sense` is held low, at start-up and for about 1 us after a gap, the sink cannot carry its current, and its foot amplifier saturates. When `sense` recovers, the sink takes about 1 us to return, and meanwhile the loop charges `vout` too far. In the `channel` run at tt of the CI run of commit 869a668, `vout` overshoots to 4.3 V at 10.8 us, with `sense` near 1 V, and the band holds from 12.3 us on. In the `step` bench the same effect lifts the one-cycle means of `sense` to about 0.7 V for 1 us after the gap, which sets `recover_us` (1.92 to 2.21 us). No clamp on the amplifier's output has been tried yet.
+**Current above the programmed value while sense rises.** While `sense` is below about 0.1 V, at start-up and after a gap, the sink cannot hold its foot at the reference, and its amplifier drives the cascode gate up to about 1.0 V, 0.2 V above where it rests at full scale. When `sense` then rises, the cascode is a closed switch and the foot follows `sense` until the amplifier has slewed the gate back down through its 0.4 pF with a 0.65 uA tail. In the cold-start run at tt (`power_up`, 95 uA into 30 kOhm) the foot reached 0.13 V against 0.1 V, so the load carried about 125 uA for 0.6 us and `vout` rose to 4.27 V, 1 V above its final value, before `sense` settled back into the band from 12 us on. In the `step` bench the same effect lifts the one-cycle means of `sense` to about 0.7 V for 1 us after the gap, which sets `recover_us` (1.92 to 2.21 us, against 5 us). A bench that raises `sense` from 0.03 to 0.9 V within 2 us at code 31 (tt) reads a peak of 189 uA.
+
+1. Amplifier tail three times larger (1.95 uA): peak 177 uA, with 1.2 uA more from `vdd`. Not kept.
+
+A clamp on the cascode gate a little above its full-scale level at every corner, or a faster amplifier that does not cost the loop its phase margin, has not been tried.
 
 **Full-scale spread.** The first sink's reference diode (W 2 um, L 2 um) alone spreads 4.1 mV, about 1.7 % of full scale, so 20 samples at tt reached 3.29 % against the stretch limit of 3 %. The regulated sink is worse: 5.51, 5.27 and 6.25 % at tt, slow_cold and fast_hot over 20 samples. Of that, the bias diode gives 1.4 %, and the amplifier's offset (1.8 mV on a 95 mV foot) 1.9 %. Larger amplifier loads halved the offset but raised the capacitance on `sense` to 114 to 140 fF and the settling to about 460 ns, so they were not kept.
 
