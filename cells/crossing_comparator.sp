@@ -3,21 +3,25 @@
 .subckt crossing_comparator vin vout vmax window nbias vss
 
 * common-gate pair
-xpref cg cg vout vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.5 as=0.5 pd=3 ps=3 $ 2.5 uA/um, gm/ID 8.5 at L 0.5, pfet_g5v0d10v5 table
-xpin detect cg vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=2 ad=3 as=6 pd=13 ps=26 $ 3.3 uA/um with the strong sink, gm/ID 7 at L 0.5, pfet_g5v0d10v5 table
+xpref cg cg vout vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.5 as=0.5 pd=3 ps=3 $ 1.25 uA/um, gm/ID 11.7 at L 0.5, pfet_g5v0d10v5 table
+xpin detect cg vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=2 ad=3 as=6 pd=13 ps=26 $ 2.7 uA/um with the strong sink, gm/ID 8.5 at L 0.5, pfet_g5v0d10v5 table
 
 * Tie cg to vout with a capacitor. Without it, the vin edge coupled through
 * the gate of xpin moves cg with vin and delays both edges by 0.2 to 0.3 ns.
 xccg cg vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * reference sink
-xnref cg nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ 2.5 uA, the main current drawn from vout
+* Run the reference at about half the density of xpin at the strong sink.
+* xpin then carries less than the sinks while vin is still slightly above
+* vout, so detect starts to fall before the crossing. With this reference a
+* 30 uA sink turns the window off sooner than 40 uA did with 2.5 uA.
+xnref cg nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=4 w=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ 1.25 uA, the main current drawn from vout
 
 * Sink detect weakly until the input peak and strongly after it. Only the
 * turn-off needs the strong sink, and it runs from vin for the whole time
 * that it is on.
 xnweak detect nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ 2.5 uA, holds detect low between windows
-xnstrong tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=8 nf=2 ad=2 as=4 pd=9 ps=18 $ 40 uA, sets the slew of detect on turn-off
+xnstrong tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=6 nf=2 ad=1.5 as=3 pd=7 ps=14 $ 30 uA, sets the slew of detect on turn-off
 xnarm detect arm tail vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=2 ad=1 as=2 pd=5 ps=10 $ switch, 82 uA/um at Vgs 1.6 and L 0.5, nfet_g5v0d10v5 table
 
 * peak latch
@@ -50,17 +54,17 @@ xncref cref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=4 w=0.42 ad=0.21 as=0.2
 * it conducts only toward vmax, and vmax holds the input peak. A vmax that fell
 * back to vout after every window would pump about C(vmax) times Vtp into vout
 * in each input cycle.
-xbref bulk_gate bulk_gate vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=80 nf=8 ad=20 as=25 pd=84 ps=105 $ 1 uA, 13 nA/um near Vgs 0.9 at L 1, pfet_g5v0d10v5 table
-xbs1 bulk_gate nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=4 w=0.42 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 1 uA, half the current of L 2 at the same Vgs, nfet_g5v0d10v5 table
+xbref bulk_gate bulk_gate vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=80 nf=8 ad=20 as=25 pd=84 ps=105 $ 0.5 uA, 6 nA/um near Vgs 0.87 at L 1, pfet_g5v0d10v5 table
+xbs1 bulk_gate nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 0.5 uA, half the current of L 4 at the same Vgs, nfet_g5v0d10v5 table
 xcbulk bulk_gate vmax sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-xbout vmax bulk_gate vout vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=10 nf=2 ad=2.5 as=5 pd=11 ps=22 $ an eighth of xbref, so 0.13 uA leaks into vout
+xbout vmax bulk_gate vout vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=10 nf=2 ad=2.5 as=5 pd=11 ps=22 $ an eighth of xbref, so 0.06 uA leaks into vout
 
 * vin-side bulk switch
 * xbin has its own diode-biased gate, the same as bulk_gate, so that the
 * power-up pull-down below leaves xbout and the references alone.
 xbin vmax bulk_in vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=80 nf=8 ad=20 as=25 pd=84 ps=105 $ recharges vmax at the peak, 1.75 uA/um at Vgs 1.25 and L 1, pfet_g5v0d10v5 table
-xbrin bulk_in bulk_in vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=80 nf=8 ad=20 as=25 pd=84 ps=105 $ 1 uA, the same density as xbref, so xbin leaks 1 uA back into vin
-xbsin bulk_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=4 w=0.42 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 1 uA
+xbrin bulk_in bulk_in vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=1 w=80 nf=8 ad=20 as=25 pd=84 ps=105 $ 0.5 uA, the same density as xbref, so xbin leaks 0.5 uA back into vin
+xbsin bulk_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 0.5 uA
 
 * Tie bulk_in to vmax with a capacitor. Without it, the vin edge coupled
 * through xbin lifts bulk_in, and vmax does not recharge at the peak.

@@ -34,8 +34,8 @@ def bias_row():
         Mos(N, 2.1, 1, ["vss", "pull", "vss"], ["sense"] * 2),  # xnmirror
         Mos(N, 0.42, 1, ["sense", "vss"], ["sense"]),  # xnsense
         Mos(N, 0.84, 2, ["sense", "vss"], ["nbias"]),  # xnthreshold
-        Mos(N, 0.42, 4, ["bulk_in", "vss"], ["nbias"]),  # xbsin
-        Mos(N, 0.42, 4, ["bulk_gate", "vss"], ["nbias"]),  # xbs1
+        Mos(N, 0.42, 8, ["bulk_in", "vss"], ["nbias"]),  # xbsin
+        Mos(N, 0.42, 8, ["bulk_gate", "vss"], ["nbias"]),  # xbs1
     ]
 
 
@@ -47,9 +47,9 @@ def n_half():
     return [
         Mos(N, 0.42, 4, ["cref", "vss"], ["nbias"]),  # xncref
         Mos(N, 0.42, 4, ["arm", "vss"], ["nbias"]),  # xnpeak
-        Mos(N, 0.5, 2, ["cg", "vss"], ["nbias"]),  # xnref
+        Mos(N, 0.5, 4, ["cg", "vss"], ["nbias"]),  # xnref
         Mos(N, 0.42, 0.5, ["armb", "vss"], ["arm"]),  # xnarmb
-        Mos(N, 4, 2, ["vss", "tail", "vss"], ["nbias"] * 2),  # xnstrong
+        Mos(N, 3, 2, ["vss", "tail", "vss"], ["nbias"] * 2),  # xnstrong
         Mos(N, 2, 0.5, ["tail", "detect", "tail"], ["arm"] * 2),  # xnarm
         Mos(N, 0.5, 2, ["detect", "vss"], ["nbias"]),  # xnweak
         Mos(N, 1, 0.5, ["arm", "vss"], ["detectb"], low_gates={"detectb"}),  # xnclear

@@ -15,7 +15,14 @@ Each note gives a failure met during design, its cause and the fix. Figures come
 
 The held `vmax` changes the plan. The bulk switches need a bias and ground, so they sit in `crossing_comparator` beside its sinks, and `rect_switch` keeps Mp and the reservoir. This change has not been reviewed. It also leaves two open points. At a cold start with `vout` at 0 V, `vin` runs about 1 V above `vmax` for the first 3 to 5 input cycles (the plan's pair lagged by 0.92 V in the first cycle only), and at turn-off near the peak `vin` still rises 0.52 V (tt) and 0.63 V (fast_hot) above `vmax` (the plan's pair reached 1.01 and 0.78 V). Both forward-bias Mp's source junction, whose vertical PNP the MOS models do not show.
 
-**Input overhead.** At 60 uA into 50 kOhm the first cut took 85 uA from `vin` for a 55 uA load. The crossing comparator's 60 uA sink from `vin` ran for the whole window. It now sinks 2.5 uA until a peak latch arms a 40 uA sink, once `vin` comes within about 0.12 V of `vmax`, and `detectb` clears the latch when the window closes. The block's `vin` current at `vout` = 3.3 V (`power_path`, tt) fell from 31.2 to 27.7 uA while conducting and from 24.8 to 20.0 uA idle, and the window still turns off within 1.80 ns at slow_cold. A 30 uA strong sink turned off in 2.13, 2.38 and 2.54 ns (slow_cold, tt, fast_hot), so 40 uA was kept. The held `vmax` still costs 10 to 11 uA against the planned 6: about 4 uA of bias diodes and leakage of `xbin`, 4 uA in the window and latch inverters, and the recharge after each pull-down.
+**Input overhead.** At 60 uA into 50 kOhm the first cut took 85 uA from `vin` for a 55 uA load, against the plan's 15 uA of overhead. The `efficiency` bench prints `overhead_ua`, the input current that reaches neither the load nor the output capacitor's stored charge, and a copy of it with a meter in each block's supply lead splits that current by block (14 whole input cycles from 19.51 us, tt, drawn core). Attempts:
+
+1. The crossing comparator's 60 uA sink from `vin` ran for the whole window. It now sinks 2.5 uA until a peak latch arms a 40 uA sink, once `vin` comes within about 0.12 V of `vmax`, and `detectb` clears the latch when the window closes. The block's `vin` current at `vout` = 3.3 V (`power_path`, tt) fell from 31.2 to 27.7 uA while conducting and from 24.8 to 20.0 uA idle. `overhead_ua` read 33.1, 29.0 and 37.1 uA at tt, slow_cold and fast_hot. At tt the crossing comparator drew 21.5 uA of its own from `vin`, the gate driver 5.4 uA from `vin` through its current limit and 3.7 uA from `vmax`.
+2. A second detector that armed the strong sink only once `vin` fell back from `vmax` saved 2.7 uA on the schematic, but the drawn block then turned the window off after 8.5 to 8.8 ns at slow_cold. The detector followed `vin` down and was emptied only by a 5 uA sink on about 20 fF of wiring, so the strong sink started after the crossing. Not kept.
+3. A 25 uA strong sink with a 1.25 uA reference read 26.9 uA at tt, but the drawn window turn-off slowed to 2.69 ns at tt and 3.06 ns at fast_hot, and the reverse charge at fast_hot rose from 2.94 to 3.38 pC. Not kept.
+4. Kept: the reference sink at 1.25 uA (L 4 um), so that `detect` starts to fall just before `vin` crosses `vout`, with a 30 uA strong sink and the bulk-gate bias at 0.5 uA; and in the gate driver a least-width replica with a 90 uA limit sink (see "Current limit"). `overhead_ua` now reads 28.1, 24.6 and 31.6 uA at tt, slow_cold and fast_hot (crossing comparator changed alone), and total efficiency 37.5, 44.3 and 32.8 %. The crossing comparator draws 18.1 uA of its own from `vin` at tt. Of that, the strong sink from the peak latch to the end of the window takes about 6 uA, the power-up pull-down of `bulk_in`, which fires at every peak, about 3 uA with its recharge, the window and latch inverters about 3.5 uA, and the references and leakage about 2 uA. The gate driver takes 2.4 uA from `vin` and 4.7 uA from `vmax`.
+
+The remaining 9 to 17 uA above the budget sit in the strong sink and the `vmax` keeper, and gating either one by a slower detector lost the window turn-off once drawn. A turn-off that does not rest on a microamp bleed, such as a latched comparator clocked by the crossing itself, has not been tried.
 
 **Power-up pull-down on the vin-side bulk switch.** Attempts, each in `power_path_start` or `power_path` (cold start into 100 pF, 2 pF and 30 kOhm):
 
@@ -24,9 +31,14 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 3. A pull-down with no threshold, acting from `vin` = `vmax`. It fired at every peak and left the gate up to 0.13 V low, so `xbin` leaked about 20 uA back into `vin` for 10 ns and `vmax` swung 0.33 V per cycle.
 4. Kept: `xbin` has its own diode-biased gate `bulk_in`. The current of a sense device from `vin`, above a 4.2 uA threshold, is mirrored ten times onto `bulk_in` and limited to 0.25 mA, so it acts only while `vin` is more than about 0.2 V above `vmax`. Its trip is referred to `cref`, a small diode below `vmax` with no capacitor. Cycle 2 of a cold start now reads 0.33 to 0.47 V.
 
-The budget of 0.4 V is still missed in two places. In the first input cycle of a cold start `vmax` starts at 0 V and no PMOS conducts until `vin` is a threshold above it, so `vin` − `vmax` reaches 0.93 to 1.09 V. At each turn-off near the peak `vin` rises by the drop across the 50 ohm source while `xbin` refills `vmax` only with 0.3 to 0.5 V of forward bias, which gives 0.43 V (slow_cold), 0.50 V (tt) and 0.56 V (fast_hot). 2.9 pF more on `vmax`, pull-down trips at 0.12, 0.2 and 0.45 V, a stronger keeper and a later peak latch did not change it. Meeting it needs an actively switched `xbin` with a fast comparator, and the first cycle needs a device that conducts below a PMOS threshold, such as the kit's native NMOS. Neither was tried.
+The budget of 0.4 V is still missed in two places. In the first input cycle of a cold start `vmax` starts at 0 V and no PMOS conducts until `vin` is a threshold above it, so `vin` − `vmax` reaches 0.93 to 1.09 V. At each turn-off near the peak `vin` rises by the drop across the 50 ohm source while `xbin` refills `vmax` only with 0.3 to 0.5 V of forward bias, which gives 0.43 V (slow_cold), 0.50 V (tt) and 0.56 V (fast_hot). 2.9 pF more on `vmax`, pull-down trips at 0.12, 0.2 and 0.45 V, a stronger keeper and a later peak latch did not change it.
 
-**Window turn-off of the drawn power path.** Drawn, the crossing comparator turns `window` off in 2.02 ns at slow_cold (its own row, 2.2 ns), but 2.45 ns at tt and 2.60 ns at fast_hot, because its 40 uA sink slews `detect` at about 0.05 ns per fF. In `power_path` with every power block drawn, the crossing of `vin` through `vout` to the switch off took 2.65 ns at slow and 85 C, 2.67 ns at slow_cold with a 5.5 V peak, 2.83 ns at fast and 1.62 V, 2.83 ns at fast_hot with a 4.5 V peak and 2.71 to 2.79 ns at tt with high and low passives (`make crossings`), against the plan's 2.5 ns, which it names at slow_cold. The net charge still holds at those crossings (7.9 pC at slow and 85 C against 7.4 pC). A 50 uA strong sink and a first receiver PMOS of W 0.84 um brought the block alone to 1.89, 1.42 and 2.07 ns on a copy of its extracted netlist (tt, slow_cold, fast_hot), at a cost in input overhead that was not measured, and were not adopted.
+5. A native NMOS (nfet_05v0_nvt, L 0.9 um) with gate and drain on `vin` and source on `vmax`, for the first cycle. At W 40 um the first-cycle forward bias fell from 0.90 to 0.85 V, and at W 200 um to 0.67 and 0.71 V at tt and fast_hot (`power_path_start`, schematic). At W 200 um it passed about 1.5 uA per 10 um back from `vmax` into `vin` at Vgs 0 whenever the input was low, so the idle `vin` current rose by 1 uA at tt and 3.5 uA at fast_hot, and the forward bias at each peak at fast_hot rose from 0.43 to 0.56 V. Turning its gate off once `vmax` is up needs a supply that does not exist at that time. Not kept.
+6. An actively switched refill: a PMOS of W 10 to 20 um and L 0.5 um from `vin` to `vmax`, driven by a current-mode comparison of `vin` with `cref` and an inverter chain. On the schematic the forward bias in regulation fell from 0.66 to 0.43 V at tt, but not at fast_hot (0.68 V), and the block drew 2 to 10 uA more from `vin`. Drawn, at slow_cold, `vmax` followed `vin` down by 0.4 V, below `vout`, because the comparison's bleed of a few uA took 1 to 3 ns to open the switch once `vin` fell below `vmax`. Not kept.
+
+`power_up` now reads 1.005, 1.072 and 0.912 V before `en` and 0.733, 0.583 and 0.826 V after it at tt, slow_cold and fast_hot (drawn), with `vout` − `vmax` at most 0.13 V. Since the halved bulk-gate bias of input-overhead attempt 4 the figure after `en` is 8 to 25 mV worse. The worst case after `en` falls in the first conduction cycles, with `vout` at 0.6 to 1.6 V, where `vmax` sags to 4.2 to 4.3 V while `vin` peaks at 4.96 V (tt). Meeting the budget needs a refill switch whose turn-off does not wait on a bleed current, such as a one-shot or a latched comparator, and a first-cycle device whose leakage can be switched off.
+
+**Window turn-off of the drawn power path.** With its first 40 uA strong sink the drawn crossing comparator turned `window` off in 2.02 ns at slow_cold (its own row, 2.2 ns), but 2.45 ns at tt and 2.60 ns at fast_hot, because the sink slews `detect` at about 0.05 ns per fF. With the 1.25 uA reference of input-overhead attempt 4 it reads 2.12, 1.34 and 2.45 ns at tt, slow_cold and fast_hot, and the window turns on 0.4 to 0.5 ns later (1.47, 1.68 and 1.36 ns), while the net charge at slow_cold rises from 10.56 to 11.28 pC because the reverse charge falls from 1.66 to 0.56 pC. The figures below come from the 40 uA design. In `power_path` with every power block drawn, the crossing of `vin` through `vout` to the switch off took 2.65 ns at slow and 85 C, 2.67 ns at slow_cold with a 5.5 V peak, 2.83 ns at fast and 1.62 V, 2.83 ns at fast_hot with a 4.5 V peak and 2.71 to 2.79 ns at tt with high and low passives (`make crossings`), against the plan's 2.5 ns, which it names at slow_cold. The net charge still holds at those crossings (7.9 pC at slow and 85 C against 7.4 pC). A 50 uA strong sink and a first receiver PMOS of W 0.84 um brought the block alone to 1.89, 1.42 and 2.07 ns on a copy of its extracted netlist (tt, slow_cold, fast_hot), at a cost in input overhead that was not measured, and were not adopted.
 
 **Slow window turn-on.** The first crossing comparator took 2.9 ns to turn on at slow_cold. The `vin` edge coupled through the input device's gate capacitance into the common gate and moved it by about 0.13 V. A 53 fF capacitor from the common gate to `vout` holds it, and the turn-on is now 2.46 ns.
 
@@ -60,7 +72,7 @@ Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at 
 
 ## Efficiency
 
-**Total efficiency below the stretch limit.** At 60 uA into 50 kOhm, tt, the `efficiency` bench of run full2 gives 33.5 % against a stretch limit of 40 %. Over the 14 measured cycles the `vin` pin takes 392 uW and `vdd` 52 uW, while the output takes 171 uW and the load 149 uW. The mean input current is 85 uA for a 55 uA load. The crossing comparator's 60 uA sink from `vin`, which runs while `vin` is above `vout`, and the 6 uA of the held `vmax` account for most of the difference, and the rest is the drop across Mp during conduction. A smaller sink slows the window turn-off, which the reverse-charge budget needs at slow_cold. No attempt has been made yet.
+**Total efficiency below the stretch limit.** At 60 uA into 50 kOhm, tt, the `efficiency` bench of run full2 gives 33.5 % against a stretch limit of 40 %. Over the 14 measured cycles the `vin` pin takes 392 uW and `vdd` 52 uW, while the output takes 171 uW and the load 149 uW. The mean input current is 85 uA for a 55 uA load. The crossing comparator's 60 uA sink from `vin`, which runs while `vin` is above `vout`, and the 6 uA of the held `vmax` account for most of the difference, and the rest is the drop across Mp during conduction. A smaller sink slows the window turn-off, which the reverse-charge budget needs at slow_cold. The attempts at the overhead are under "Input overhead" above, and they raised total efficiency to 37.5, 44.3 and 32.8 % at tt, slow_cold and fast_hot (drawn), so the stretch limit is still missed at tt and fast_hot.
 
 ## Headroom comparator and offset trim
 
