@@ -85,8 +85,14 @@ if t_fall < 0
 end
 meas tran sense_rise find v(sense) at=t_rise
 meas tran sense_fall find v(sense) at=t_fall
-meas tran vref_at_rise find v(vref) at=t_rise
-meas tran vref_at_fall find v(vref) at=t_fall
+
+* Read the reference 200 ns before each trip
+* The output edge kicks vref through the pass device by up to 1.3 mV for a few
+* ns, so the reading at the trip is not what the pair compared against.
+let t_before_rise = t_rise - 200n
+let t_before_fall = t_fall - 200n
+meas tran vref_at_rise find v(vref) at=t_before_rise
+meas tran vref_at_fall find v(vref) at=t_before_fall
 let trip_rise_mv = 1000*(sense_rise - vref_at_rise)
 let trip_fall_mv = 1000*(sense_fall - vref_at_fall)
 let hysteresis_mv = trip_rise_mv - trip_fall_mv

@@ -67,4 +67,13 @@ xsteer_inv_p demand_b demand vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 
 xhyst_p loadp demand_b hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
 xhyst_n loadn demand hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, least size
 
+* Lead from vout into the output stage
+* The diode nodes answer a fast input only after their own time constants, and the output
+* node then slews from near a rail. A rise of vout lifts loadn and fold through these
+* capacitors, and both pull out down at once, so a fast rise of vout reads as a rise of
+* sense, as it does through xfeed_c. They carry no current at DC, so the threshold, the
+* trim step and the hysteresis stay as they were.
+xlead_n vout loadn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, from ideal 40 to 80 fF on the earlier extracted netlist, 2.10 ns at slow_cold with 50 fF and 1.76 ns with 70 fF
+xlead_p vout fold sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ copy of xlead_n
+
 .ends headroom_comparator

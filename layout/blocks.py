@@ -111,6 +111,10 @@ CLOSE = 0.5
 SPACERS = {"out": "space~out", "sense_in": "space~sense_in"}
 
 
+# Side of the square lead capacitors, 72 fF each
+LEAD_SIZE = 6
+
+
 def spaced(nets):
     result = []
     for net in nets:
@@ -214,6 +218,7 @@ def draw_comparator(block, attempt):
                     high_nets=middle, critical=critical)
     n_count = sum(isinstance(device, Mos) for device in n_part)
     p_left = row["placed"][n_count][1]
+    middle_channel = row["high"]
 
     # Bridge the implants across the closed gaps, for nsdm.1 and psdm.1
     placed = row["placed"]
@@ -262,6 +267,25 @@ def draw_comparator(block, attempt):
     block.obstacles.append(box)
     block.tap_point("sense_in", drop_x, feed, layer="met3")
     block.label("met4", "vout", cap_x + 11.0, cap_y + 11.0)
+
+    # Lead capacitors beside the feed-forward MIM, top plates on vout
+    # Each bottom plate drops on met3 to its net's track in the channel
+    # between the output row and the pair, over the empty right-hand side.
+    lead_x = cap_x + 22 + 1.8
+    for net in ("fold", "loadn"):  # xlead_p, xlead_n
+        mim(block, lead_x, cap_y, LEAD_SIZE, LEAD_SIZE)
+        drop_x = lead_x + LEAD_SIZE / 2
+        box = (drop_x - 0.2, middle_channel.track_y(net) - 0.2, drop_x + 0.2, cap_y)
+        block.rect("met3", *box)
+        block.obstacles.append(box)
+        block.obstacles.append((lead_x - 0.14, cap_y - 0.14, lead_x + LEAD_SIZE + 0.14, cap_y + LEAD_SIZE + 0.14))
+        block.tap_point(net, drop_x, middle_channel, layer="met3")
+        last_x = lead_x
+        lead_x += LEAD_SIZE + 1.6
+
+    # Join the top plates on met4, from inside one top metal to inside the last
+    middle_y = cap_y + LEAD_SIZE / 2
+    block.rect("met4", cap_x + 21.0, middle_y - 0.5, last_x + LEAD_SIZE - 0.1, middle_y + 0.5)
 
     # Join the channels and label the ports
     trunk_x = trunks(block, right + 2.0, ports)

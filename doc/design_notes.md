@@ -65,8 +65,11 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 5. As 4 with the `lsb` pull-down at W 12 um and the window NAND's PMOS at W 4 um: 0.35, 0.51 and 0.30 ns, and the turn-on slower by 0.3 ns. Not kept.
 6. A thick-oxide NMOS from `onh` to ground with its gate on `offb`, W 8 to 16 um: 0.82 to 0.91 ns at slow_cold on the schematic, slower than before. Its gate loaded the NAND, so `offb` took 0.24 to 0.35 ns, and at 1.62 V it sank only about 50 uA/um against `xp1`.
 7. Kept for the driver: `offb` pulls `onh` down through a thin-oxide NMOS (W 6 um, L 0.15 um) under a thick-oxide cascode (W 24 um) whose gate sits on `vdd`, so the turn-off edge passes neither the level shifter nor the window NAND, and the cascode keeps the thin device below `vdd`. The NAND is a nand2_2, the shifter's inputs are at W 2 um and `xp1` at W 1 um. `driver_delay` reads 0.299, 0.447 and 0.244 ns drawn (0.229, 0.333 and 0.190 ns on the schematic) at tt, slow_cold and fast_hot, and the loop delay falls from 3.88 to 4.63 ns to 3.54 to 4.16 ns. The turn-on slowed to 2.4 to 2.75 ns, and the window turn-on at slow_cold to 2.42 ns, within its 3 ns. The turn-off now fights `xp1` for about 0.5 ns, which with the cascode's drain capacitance costs 1.05 uA more from `vmax`. A PMOS from `vmax` to `offh` driven from `onh`, meant to end that fight early, changed the delay by 5 ps and was not kept.
+8. A clamp that parked the comparator's output one p-channel Vsg below `vdd`, near the first inverter's threshold: 1.97 ns at slow_cold on the schematic against 2.29 ns, but 12.5 uA more and a 16 mV shift of the threshold at tt, and no trip at all at fast_hot. The first inverter draws 0.6 uA at its threshold at slow_cold and 38 uA at fast_hot, so no one clamp level suits every corner. Not kept.
+9. A tail of 15 or 20 uA gave 2.01 and 1.86 ns at slow_cold on the schematic for 10 and 20 uA more. Two copies of each output device were slower (2.42 ns), because `fold` then carries four gates, and an LVT first inverter gained 0.07 ns. Not kept.
+10. Kept for the comparator: two 72 fF MIM capacitors from `vout` to `loadn` and to `fold` lift both mirror nodes as soon as `vout` rises, so the output node is pulled down without waiting for the diode nodes to follow the pair. In the channel `vout` rises with every top-up and moves with `sense` while the sink discharges it, as the feed-forward to the pair already assumes. On the schematic at slow_cold the output node had spent about 1 ns slewing 0.74 V from its clamp with a current that grew at 2.7 uA/ns, and drawn, the wiring on `out` alone cost 0.55 ns. `comparator_delay` now reads 1.50, 1.60 and 1.48 ns drawn at tt, slow_cold and fast_hot (0.78, 0.84 and 0.72 ns on the schematic). The capacitors carry no current at DC, so the threshold at code 16, the trim step and the hysteresis moved by less than 0.2 mV. The loop now tops up about 60 times in 5 us at tt instead of 34, so the band at tt moved from 0.376 to 0.382 V to 0.351 to 0.370 V, the control current rose from 32.7 to 34.1 uA with the extra switching of the driver, and the load-current error after a gap at fast_hot rose from 0.90 to 1.39 %.
 
-Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at slow_cold, a thick-oxide NMOS driven from 1.62 V against the cross-coupled PMOS, took 0.36 ns of the 0.93 ns, and the NAND with `window` another 0.25 ns. The comparator, drawn, takes 3.2 to 3.5 ns, of which the wiring on its output node alone costs 0.44 ns at tt.
+Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at slow_cold, a thick-oxide NMOS driven from 1.62 V against the cross-coupled PMOS, took 0.36 ns of the 0.93 ns, and the NAND with `window` another 0.25 ns. Before attempt 10 the comparator, drawn, took 3.2 to 3.5 ns, of which the wiring on its output node alone cost 0.44 ns at tt.
 
 **Trim zero above code 16.** The threshold at code 16 sits at -4.2 mV (-20 C) and -2.7 mV (85 C) in the `comparator` bench at slow_cold, where the plan puts zero half a step below code 16 (about +1.5 mV). The offset is systematic, from the output stage's mirrors. With the p mirror at L 1 um (W 8 um) in place of L 0.5 um it moved to -2.9 and -1.8 mV, but the delay rose by 0.5 ns, so it was not kept. The search still ends within 3.9 mV of the reference at every corner on nominal devices, so the zero costs only a few mV of trim range.
 
@@ -90,7 +93,7 @@ Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at 
 
 **Hysteresis read differently by two benches.** The `calibration` bench read 1.3 to 1.9 times the hysteresis of the `comparator` bench for the same design (4.95 against 3.37 mV for the first cut at slow_cold, -20 C). The cause is the ramp rate, 50 mV/us against 1 mV/us. Near its threshold the comparator takes about 15 ns to trip, so a fast ramp carries each trip point 0.75 mV further, which reads as 1.5 mV more hysteresis. At tt the two benches read 3.73 and 2.21 mV, with both trip points moved by 0.7 to 0.8 mV in opposite directions. The `calibration` bench now ramps at 10 mV/us over ±45 mV and reads 2.52 mV against 2.21 mV. At slow_cold and 85 C the `comparator` bench then read 1.97 mV, below the 2 mV that the calibration budget assumes, so the hysteresis source was shortened from L 8 to L 7 um.
 
-**Hysteresis of the drawn comparator.** On its extracted netlist the comparator reads 2.14 mV of hysteresis in the `comparator` bench at tt, against 2.57 mV on its schematic, and 1.56 and 1.12 mV at tt with high and with low passives (`make crossings`), below the 2 mV that the calibration budget assumes. The `calibration` bench reads 2.77 and 2.75 mV at the same two crossings. At 1 mV/us the trip points are static, so the loss is not a delay. The cause is not found yet. The likeliest is kickback from the output onto `sense_in`, which now carries 65 fF of wiring, 41 fF of it to `vout` beside the feed-forward capacitor, and returns to `sense` only through 40 kOhm. The search still ends within 3.8 to 5.6 mV of the reference at those crossings, against 12 mV.
+**Hysteresis of the drawn comparator.** On its extracted netlist the comparator reads 2.14 mV of hysteresis in the `comparator` bench at tt, against 2.57 mV on its schematic, and 1.56 and 1.12 mV at tt with high and with low passives (`make crossings`), below the 2 mV that the calibration budget assumes. The `calibration` bench reads 2.77 and 2.75 mV at the same two crossings. The loss was in the bench. It read `vref` at the instant that `demand` crossed half, and the output edge kicks `ref_in` and `vref` through the pass device by up to 1.3 mV for a few ns. Read 200 ns before each trip, the same netlist gives 2.65 and 2.59 mV at tt with low and high passives, and 2.48 to 3.02 mV over the three corners. The `comparator` bench now reads `vref` 200 ns before each trip.
 
 ## Calibration logic and its harness
 
