@@ -21,7 +21,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - high
      - While the trial centre lies within h/2 of the reference the comparator keeps its last output, so a search with 8 mV of hysteresis ends up to LSB + h (12.8 mV at 85 C) from the reference.
      - Hysteresis of 2 to 4 mV at every corner, and a budget of LSB(85 C) + h + DAC error of at most 11 mV.
-     - ``calibration`` prints ``hysteresis_mv`` beside ``residual_mv``. Nominal devices: 3.25 and 2.83 mV (tt), 4.13 and 3.70 mV (slow_cold, -20 C), 3.10 and 3.28 mV (fast_hot). The 20-sample rows at slow_cold (run full2): residual 1.7 to 6.2 mV, against 12 mV, with hysteresis 3.9 to 4.5 mV at -20 C and 3.1 to 3.4 mV at 85 C. The ``comparator`` bench reads 2.6 mV (-20 C) and 2.0 mV (85 C) for the same design. The residual passed. The hysteresis is above 4 mV at -20 C in the ``calibration`` bench, and the two benches disagree (see the design notes). Later: the disagreement came from the ramp rate (50 against 1 mV/us). With the ``calibration`` bench at 10 mV/us and the hysteresis source at L 7 um, the schematic reads 2.21 to 2.90 mV (``comparator``) and 2.52 to 3.41 mV (``calibration``) at tt, slow_cold (-20 C and 85 C) and fast_hot. Drawn, the ``comparator`` bench reads 2.14 mV at tt and 1.12 to 1.56 mV at tt with low and high passives (CROSS in the second review, and the design notes). Residual 1.7 to 6.5 mV over 40 samples (CI run of commit 869a668). Open on the drawn hysteresis.
+     - ``calibration`` prints ``hysteresis_mv`` beside ``residual_mv``. Nominal devices: 3.25 and 2.83 mV (tt), 4.13 and 3.70 mV (slow_cold, -20 C), 3.10 and 3.28 mV (fast_hot). The 20-sample rows at slow_cold (run full2): residual 1.7 to 6.2 mV, against 12 mV, with hysteresis 3.9 to 4.5 mV at -20 C and 3.1 to 3.4 mV at 85 C. The ``comparator`` bench reads 2.6 mV (-20 C) and 2.0 mV (85 C) for the same design. The residual passed. The hysteresis is above 4 mV at -20 C in the ``calibration`` bench, and the two benches disagree (see the design notes). Later: the disagreement came from the ramp rate (50 against 1 mV/us). With the ``calibration`` bench at 10 mV/us and the hysteresis source at L 7 um, the schematic reads 2.21 to 2.90 mV (``comparator``) and 2.52 to 3.41 mV (``calibration``) at tt, slow_cold (-20 C and 85 C) and fast_hot. Drawn, the ``comparator`` bench reads 2.14 mV at tt and 1.12 to 1.56 mV at tt with low and high passives (CROSS in the second review, and the design notes). Residual 1.7 to 6.5 mV over 40 samples (CI run of commit 869a668). The low drawn readings came from the ``comparator`` bench, which read ``vref`` at the instant of the trip, when the output edge kicks it through the pass device by up to 1.3 mV. It now reads ``vref`` 200 ns before each trip. Drawn, with the lead capacitors of N-3 (commit 80f2b98): 2.61, 3.06 and 2.50 mV at tt, slow_cold and fast_hot, and 2.61 and 2.62 mV at tt with low and high passives. Residual at most 6.68 mV over 40 samples (CI run of commit 80f2b98). Passed.
    * - DR-3
      - medium
      - Moving one unit of a steered DAC changes the difference by 2·I_unit, so a unit of 4 mV·gm gives 8 mV steps.
@@ -41,7 +41,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - medium
      - A 10 uA comparator with a class-A output stage and the level shifter take 3.6 to 4.1 ns at tt.
      - 20 uA for the comparator with a push-pull output stage, and a crossing comparator that draws nothing from ``vdd``.
-     - ``loop_delay``, 100 mV/ns ramp on ``sense`` to the switch gate at ``vmax`` - 1 V: 3.04 ns at tt, 3.69 ns at slow_cold and 2.95 ns at fast_hot (comparator alone 2.50, 2.94 and 2.48 ns). The comparator was made slower to meet the offset spread. ``channel`` (run full2): ``ivdd_avg_ua`` 28.6 uA at tt, and the highest one-cycle mean is 0.432 V at fast_hot, inside the band. Failed on the delay budget. Later, with the feed-forward and ``vout`` moving with ``sense`` in the bench: 2.49, 2.91 and 2.46 ns on the schematics, 3.88, 4.63 and 3.96 ns drawn (N-3). ``ivdd_avg_ua`` 32.7 uA at tt with the regulated sink. Still failed.
+     - ``loop_delay``, 100 mV/ns ramp on ``sense`` to the switch gate at ``vmax`` - 1 V: 3.04 ns at tt, 3.69 ns at slow_cold and 2.95 ns at fast_hot (comparator alone 2.50, 2.94 and 2.48 ns). The comparator was made slower to meet the offset spread. ``channel`` (run full2): ``ivdd_avg_ua`` 28.6 uA at tt, and the highest one-cycle mean is 0.432 V at fast_hot, inside the band. Failed on the delay budget. Later, with the feed-forward and ``vout`` moving with ``sense`` in the bench: 2.49, 2.91 and 2.46 ns on the schematics, 3.88, 4.63 and 3.96 ns drawn (N-3). ``ivdd_avg_ua`` 32.7 uA at tt with the regulated sink. Still failed. With the comparator's lead capacitors and the driver's direct turn-off (N-3, commit 80f2b98): 1.03, 1.22 and 0.92 ns on the schematics, 1.78, 2.11 and 1.68 ns drawn, of which the comparator takes 1.45, 1.60 and 1.42 ns. ``ivdd_avg_ua`` 34.5 uA at tt (CI run of commit 80f2b98). Passed.
    * - DR-7
      - medium
      - A ``vmax`` decoupling capacitor to ground dumps ``C·|Vtp|`` into ``vout`` once a cycle, and ``vout`` drifts up while ``stim`` is low. The switch's p+/n-well junction forms a vertical PNP to the substrate that the MOS models do not show.
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
 Second review
 -------------
 
-After the first whole channel, its netlists and runs that changed only the load or added a pad were read against the plan, and one more review had the specification, revision 2 of the plan and those netlists. A second reading of the plan added three cases (R2-1 to R2-3), which restate DR-16 and DR-12, DR-15 and the rule that the rows named extracted run on the drawn core. The figures in the last column come from the benches named there. "Drawn" means that every block of the core ran from its extracted netlist (capacitance only), with ``sink_dac`` and ``output_cap`` as schematics; ``make range``, ``make power-up`` and the 50 uA half of ``make pads`` ran on commit 484a16b, with the sink's first pass device (W 10 um). The 95 uA half of ``make pads`` ran on commit 8801ba4, with the comparator still as its schematic, because it was being redrawn.
+After the first whole channel, its netlists and runs that changed only the load or added a pad were read against the plan, and one more review had the specification, revision 2 of the plan and those netlists. A second reading of the plan added three cases (R2-1 to R2-3), which restate DR-16 and DR-12, DR-15 and the rule that the rows named extracted run on the drawn core. The figures in the last column come from the benches named there. "Drawn" means that every block of the core ran from its extracted netlist (capacitance only), with ``sink_dac`` and ``output_cap`` as schematics; Unless a row names another commit, the review runs ran on the design of commit 80f2b98, with every block of the core drawn.
 
 .. list-table::
    :header-rows: 1
@@ -81,12 +81,12 @@ After the first whole channel, its netlists and runs that changed only the load 
      - high
      - With the ``vmax`` reservoir returned to ``vout`` and bulk switches that conduct only toward ``vmax``, every rise of ``vout`` at start-up lifted ``vmax``, to 5.79 V (tt) and 6.23 V (fast_hot).
      - The reservoir is returned to ``vss``.
-     - ``power_path_start`` (block, cold start): ``vmax`` peaks at 4.24, 4.71 and 5.19 V at slow_cold, tt and fast_hot, 0.26 to 0.30 V below the input peak. ``make power-up``: see PU below. Passed.
+     - ``power_path_start`` (block, cold start, drawn, commit 80f2b98): ``vmax`` peaks at 4.19, 4.64 and 5.09 V at slow_cold, tt and fast_hot, 0.31 to 0.40 V below the input peak. ``make power-up``: see PU below. Passed.
    * - DR-11
      - medium
      - The bulk-switch bias rode up with ``vmax`` at power-up, so ``vmax`` charged through the p+ junctions of Mp: ``vin`` − ``vmax`` reached 0.93 to 1.09 V.
      - The ``vin``-side bulk switch has its own gate, pulled down by up to 0.25 mA while ``vin`` is more than about 0.2 V above ``vmax``.
-     - ``power_path_start``: 0.93, 1.02 and 1.09 V in the first input cycle (fast_hot, tt, slow_cold), 0.33 to 0.47 V in the second, and 0.43 to 0.56 V at each later turn-off near the peak, against 0.4 V. Failed. The first cycle needs a device that conducts below a PMOS threshold, and the turn-off an actively switched bulk device (design notes).
+     - Row ``junction_forward_bias`` on ``power_path_start`` (drawn, CI run of commit 80f2b98): 0.91, 1.01 and 1.07 V at fast_hot, tt and slow_cold, all in the first input cycle, and 0.47 to 0.64 V at the later turn-offs near the peak, against 0.4 V. A native NMOS for the first cycle leaked ``vmax`` back into ``vin``, and an actively switched refill let ``vmax`` follow ``vin`` down once drawn (design notes, attempts 5 and 6). Failed, pending.
    * - DR-12
      - medium
      - A feed-forward capacitor across the load carries the sink current after every gap, so about 30 pC of each pulse bypasses the tissue.
@@ -96,12 +96,12 @@ After the first whole channel, its netlists and runs that changed only the load 
      - high
      - The turn-off slope is largest at the lowest ``vout``: 10.2 mA and 115 mV/ns at code 0 into 30 kOhm, fast_hot.
      - The turn-on edge pulls the gate down through a 200 uA sink and a replica of the switch from ``vin``, so the switch carries at most about 5 mA.
-     - ``power_path`` with ``vout`` held at 1.25 V, drawn: 4.6, 5.5 and 6.4 mA at slow_cold, tt and fast_hot (62 mV/ns on 102 pF at fast_hot), and a net charge of 10.8 pC at slow_cold with ``vout`` at 3.92 V. ``make range`` at 30 uA into 30 kOhm: see RANGE below. Passed.
+     - ``current_limit`` (``vout`` held at 1.25 V, drawn, commit 80f2b98, replica at a 48th of the switch with a 90 uA sink): 4.62, 5.42 and 6.02 mA at slow_cold, tt and fast_hot (59 mV/ns on 102 pF at fast_hot). With the first replica (a 22nd, 200 uA) a copy of this bench read 4.6, 5.5 and 6.4 mA, and ``power_path`` a net charge of 10.8 pC at slow_cold with ``vout`` at 3.92 V. ``make range`` at 30 uA into 30 kOhm: see RANGE below. Passed.
    * - DR-14
      - low
      - At 60 uA into 50 kOhm the crossing comparator's 60 uA sink ran for 27 % of the period, and the input overhead was 22 uA against 15 uA.
-     - The comparator sinks 2.5 uA until a peak latch arms a 40 uA sink.
-     - ``efficiency`` at 60 uA into 50 kOhm prints ``overhead_ua``, the input current that does not reach the load. The comparator now takes about 8 uA, and the held ``vmax`` 10 to 11 uA against 6. See the README for ``overhead_ua`` and ``total_pct``. Failed against 15 uA.
+     - The crossing comparator sinks 1.25 uA until a peak latch arms a 30 uA sink, and the driver's current limit runs from a least-width replica.
+     - ``efficiency`` at 60 uA into 50 kOhm prints ``overhead_ua``, the input current that reaches neither the load nor the output capacitor's stored charge, judged by the row ``input_overhead`` (at most 15 uA). After four attempts (design notes, a 1.25 uA reference and a 30 uA strong sink in the crossing comparator, a least-width replica in the driver): 28.0, 23.9 and 32.3 uA at tt, slow_cold and fast_hot, total efficiency 38.9, 45.2 and 33.1 % (CI run of commit 80f2b98). At tt the crossing comparator draws about 18 uA of its own from ``vin``, the driver 2.4 uA from ``vin`` and 4.7 uA from ``vmax``. Failed, pending.
    * - DR-15
      - high
      - The sink's segments were in triode at the regulated headroom: 86.3 uA at 0.35 V and 76.7 uA at 0.25 V for 95 uA.
@@ -131,27 +131,27 @@ After the first whole channel, its netlists and runs that changed only the load 
      - (run)
      - The band must keep its margin with the pad on ``sense`` from 1 to 10 pF.
      - The feed-forward of DR-12.
-     - ``make pads``, drawn (95 uA into 30 kOhm with the comparator as its schematic, commit 8801ba4): highest one-cycle mean 0.378, 0.370, 0.362 and 0.373 V at tt and 0.379, 0.371, 0.373 and 0.372 V at fast_hot for 1, 2, 5 and 10 pF. 50 uA into 70 kOhm: 0.380, 0.377, 0.369 and 0.367 V at tt, 0.381, 0.378, 0.370 and 0.370 V at fast_hot. Lowest one-cycle mean 0.354 V or more everywhere. The band keeps at least 0.12 V below 0.50 V at 10 pF, the largest pad run. Passed.
+     - ``make pads``, drawn (commit 80f2b98): highest one-cycle mean at 95 uA into 30 kOhm 0.366, 0.366, 0.366 and 0.366 V at tt and 0.368, 0.366, 0.363 and 0.364 V at fast_hot for 1, 2, 5 and 10 pF. 50 uA into 70 kOhm: 0.367, 0.363, 0.362 and 0.361 V at tt, 0.366, 0.362, 0.359 and 0.358 V at fast_hot. Lowest one-cycle mean 0.357 V or more everywhere. The band keeps at least 0.13 V below 0.50 V at 10 pF, the largest pad run. Passed.
    * - RANGE
      - (run)
      - The band and the load current over the operating range, with the pads.
      - None needed inside the range that the input peak allows.
-     - ``make range``, drawn, highest and lowest one-cycle means, output efficiency and ``iload_error_pct`` at tt / slow_cold / fast_hot. 30 uA into 30 kOhm: 0.345 to 0.424, 0.344 to 0.422, 0.345 to 0.410 V, 70 %, 0.17 / 0.43 / 0.99 %. 30 uA into 70 kOhm: 0.348 to 0.389, 0.346 to 0.400, 0.351 to 0.393 V, 85 %, 0.16 / 0.37 / 1.06 %. 95 uA into 30 kOhm: 0.376 to 0.382, 0.352 to 0.390, 0.373 to 0.383 V, 88 %, 0.17 / 0.96 / 0.92 %. 60 uA into 70 kOhm: 0.342 to 0.361 V and 0.07 % at tt, 0.366 to 0.369 V and 0.99 % at fast_hot; at slow_cold ``sense`` falls to 0.131 V and the load current is 3.5 % short, because that load needs ``vout`` = 4.55 V from a 4.5 V peak. The output efficiency at 30 uA into 30 kOhm is 70 %, because the load then has only 0.9 V across it. Passed inside the range that the peak allows.
+     - ``make range``, drawn (commit 80f2b98), lowest to highest one-cycle mean, output efficiency and ``iload_error_pct`` at tt / slow_cold / fast_hot. 30 uA into 30 kOhm: 0.348 to 0.374, 0.348 to 0.384, 0.347 to 0.371 V, 71 %, 0.15 / 0.40 / 1.05 %. 30 uA into 70 kOhm: 0.350 to 0.370, 0.349 to 0.376, 0.355 to 0.365 V, 85 %, 0.20 / 0.37 / 1.05 %. 95 uA into 30 kOhm (the ``channel`` rows of the CI run): 0.366, 0.357 to 0.360, 0.360 to 0.366 V, 88.6 to 88.8 %, 0.13 / 0.93 / 0.93 %. 60 uA into 70 kOhm: 0.357 V and 0.02 % at tt, 0.344 to 0.361 V and 1.01 % at fast_hot; at slow_cold ``sense`` falls to 0.117 V and the load current is 3.1 % short, because that load needs ``vout`` = 4.55 V from a 4.5 V peak. The output efficiency at 30 uA into 30 kOhm is 71 %, because the load then has only 0.9 V across it. Passed inside the range that the peak allows.
    * - PU
      - (run)
      - A cold start at every corner: peak of ``vmax``, forward bias of the switch's p+ junctions, and device voltages (``signoff`` does not check them).
      - DR-10 and DR-11, the NAND stack and ``lsb`` fixes in the design notes.
-     - ``make power-up``, drawn (sink at its earlier pass device): ``vmax`` peaks at 4.82, 4.30 and 5.31 V at tt, slow_cold and fast_hot, 0.17 to 0.19 V below the input peak. ``vin`` − ``vmax`` reaches 1.01, 1.07 and 0.91 V before ``en`` and 0.71, 0.56 and 0.82 V after it, ``vout`` − ``vmax`` 0.11 V at most. Every 5 V device stays within 5.5 V, and every 1.8 V device within 1.98 V, held for 1 ns, except four at fast_hot that read 1.985 V for about 1 ns when the sink turns on, because its foot dips 5 mV below ground. Failed on the junction bias, and by 5 mV on the 1.8 V rating at fast_hot.
+     - ``make power-up``, drawn (commit 80f2b98): ``vmax`` peaks at 4.82, 4.30 and 5.31 V at tt, slow_cold and fast_hot, 0.17 to 0.19 V below the input peak. ``vin`` − ``vmax`` reaches 1.01, 1.07 and 0.91 V before ``en`` and 0.69, 0.61 and 0.84 V after it, ``vout`` − ``vmax`` 0.09 V at most. Every 5 V device stays within 5.5 V (5.47 V at most, at fast_hot), and every 1.8 V device within 1.98 V, held for 1 ns, except four in the sink's code-0 gate and segment at fast_hot that read 1.985 V for about 1 ns when the sink turns on. Failed on the junction bias, and by 5 mV on the 1.8 V rating at fast_hot.
    * - CROSS
      - (run)
      - Each block's shortest bench at the crossings of the corners (slow at 85 C, fast at 1.62 V, slow with a 5.5 V peak, fast with a 4.5 V peak, tt with high and low passives).
      - The sink's pass device was widened for the slow corner at 85 C.
-     - ``make crossings``, drawn. Calibration ends in 5.99 us with a residual of 3.8 to 5.6 mV everywhere. Net charge at least 7.9 pC. Window turn-off 2.65 to 2.83 ns, against the 2.5 ns that the plan names at slow_cold (design notes). Sink compliance 5.7 % at slow and 85 C with its first pass device, 0.53 % once widened, and 0.05 to 0.10 % elsewhere. The comparator's hysteresis reads 1.12 and 1.56 mV at tt with low and high passives in the ``comparator`` bench (2.75 and 2.77 mV in ``calibration``). Open on the window turn-off and the hysteresis.
+     - ``make crossings``, drawn (commit 80f2b98). Calibration ends in 5.99 us with a residual of 3.8 to 5.7 mV and a hysteresis of 2.8 to 3.2 mV everywhere. Comparator hysteresis 2.40 to 2.86 mV, with ``vref`` read before each trip. Net charge 7.68 pC at slow and 85 C against 7.4 pC, and 8.4 pC or more elsewhere. Window turn-off 1.73 to 2.59 ns (2.59 ns at fast and 1.62 V, against the 2.5 ns that the plan names at slow_cold). Window turn-on 2.45 to 3.42 ns (3.42 ns at slow and 85 C, against 3 ns at slow_cold, design notes). Sink compliance 0.53 % at slow and 85 C and 0.04 to 0.08 % elsewhere. Open on the window turn-on at slow and 85 C.
    * - MC
      - (run)
      - Mismatch beside the calibration rows.
      - None.
-     - ``make mismatch``: the window path with 10 samples at slow_cold, drawn: net charge 10.4 to 10.6 pC, reverse charge 1.6 to 1.9 pC, turn-off 2.31 to 2.52 ns (one sample over 2.5 ns), turn-on 1.58 to 1.76 ns. The sink with 20 samples: full scale at 0.30 V within 5.51, 5.27 and 6.26 % at tt, slow_cold and fast_hot (the stretch row asks 3 % at tt), compliance within 0.15 %.
+     - ``make mismatch``: the window path with 10 samples at slow_cold, drawn (commit 80f2b98): net charge 10.42 to 10.55 pC, reverse charge 0.48 to 0.72 pC, turn-off 1.23 to 1.55 ns, turn-on 2.89 to 3.11 ns (five of the ten over 3 ns). The sink with 20 samples: full scale at 0.30 V within 5.51, 5.27 and 6.26 % at tt, slow_cold and fast_hot (the stretch row asks 3 % at tt), compliance within 0.15 %.
    * - N-1
      - medium
      - The level shifter's ``lsb`` rose 0.9 V above ``vmax`` at the end of each window, 5.85 V across its NMOS, because the NAND's ``lsb`` device sat on top of the stack.
@@ -165,11 +165,11 @@ After the first whole channel, its netlists and runs that changed only the load 
    * - N-3
      - medium
      - Drawn, the comparator and the gate driver are slower than their schematics, and the loop delay grows from 2.46 to 2.91 ns (schematic) to 3.88 to 4.63 ns (drawn).
-     - None yet. The band keeps its margin (PADS, RANGE), and the block rows of the comparator and driver are pending.
-     - ``loop_delay`` at tt, slow_cold and fast_hot: 2.49, 2.91 and 2.46 ns on the schematic, 3.88, 4.63 and 3.96 ns drawn. Failed against 2.5 ns.
+     - Two 72 fF capacitors from ``vout`` to the comparator's mirror nodes, so that the output stage moves as soon as ``vout`` rises, and a cascoded thin-oxide pull-down in the driver that turns the switch off straight from the 1.8 V side (design notes, loop delay attempts 7 and 10).
+     - ``loop_delay`` at tt, slow_cold and fast_hot: 2.49, 2.91 and 2.46 ns on the schematic, 3.88, 4.63 and 3.96 ns drawn, before the fix. After it (commit 80f2b98): 1.03, 1.22 and 0.92 ns on the schematic, 1.78, 2.11 and 1.68 ns drawn. Block rows ``comparator_delay`` 1.51, 1.61 and 1.49 ns and ``driver_delay`` 0.30, 0.45 and 0.24 ns (CI run of commit 80f2b98). Passed.
    * - N-4
      - low
-     - While ``sense`` is held low (start-up, 1 us after a gap) the sink's foot amplifier saturates, and on recovery the loop overcharges ``vout``: 4.3 V for 3.2 V at start-up, and one-cycle means near 0.7 V after a gap.
-     - None yet (design notes).
-     - ``channel`` at tt (CI run of commit 869a668): back in the band 2.8 us after ``en``. ``step``: ``recover_us`` 1.92 to 2.21 us against 5 us. Open.
+     - While ``sense`` is below about 0.1 V (start-up, after a gap) the sink's amplifier drives the cascode gate up, and when ``sense`` rises the foot follows it until the amplifier has slewed back, so the sink carries more than its programmed current: about 125 uA for 95 uA over 0.6 us at start-up, with ``vout`` at 4.3 V for 3.2 V, and one-cycle means near 0.7 V after a gap.
+     - None yet. A three times larger amplifier tail cut the peak only from 189 to 177 uA in a start-up ramp (design notes).
+     - ``power_up`` at tt (commit 0a7a35c, drawn core): foot 0.13 V against 0.1 V, ``vout`` 4.27 V at 10.7 us, back in the band from 12 us. ``step``: ``recover_us`` against 5 us in the README. Open.
 

@@ -30,9 +30,9 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 | Block | File | Function | View in the channel rows |
 |---|---|---|---|
 | `rect_switch` | `cells/rect_switch.sp` | 5 V PMOS switch Mp with its n-well on `vmax`, inside an n-well ring on `vmax` and a p+ ring on `vss`, and a 2.9 pF `vmax` reservoir to `vss` | drawn, extracted |
-| `gate_driver` | `cells/gate_driver.sp` | AND of `active` and `demand`, cross-coupled 5 V level shifter, NAND with `window`, tapered chain on `vmax`, and a replica current limit of about 5 mA on the turn-on edge | drawn, extracted |
+| `gate_driver` | `cells/gate_driver.sp` | NAND of `active` and `demand`, cross-coupled 5 V level shifter, NAND with `window`, tapered chain on `vmax`, a cascoded thin-oxide pull-down that turns the switch off straight from the 1.8 V side, and a replica current limit of about 5 mA on the turn-on edge | drawn, extracted |
 | `crossing_comparator` | `cells/crossing_comparator.sp` | Common-gate comparator that reports `vin` > `vout`, supplied from `vin` and `vout` with a strong sink only after the input peak, and the bulk switches that hold `vmax` near the input peak, with a pull-down at power-up | drawn, extracted |
-| `headroom_comparator` | `cells/headroom_comparator.sp` | Continuous-time comparator with 2 to 4 mV of hysteresis, LVT PMOS pair behind 5 V pass devices, and a 1 pF feed-forward from `vout` to the sense side of the pair | drawn, extracted |
+| `headroom_comparator` | `cells/headroom_comparator.sp` | Continuous-time comparator with 2 to 4 mV of hysteresis, LVT PMOS pair behind 5 V pass devices, a 1 pF feed-forward from `vout` to the sense side of the pair, and 72 fF from `vout` to each mirror node of the output stage | drawn, extracted |
 | `offset_trim` | `cells/offset_trim.sp` | 5-bit current DAC steered between the comparator's loads, 2.5 to 4 mV per step | drawn, extracted |
 | `sink_dac` | `cells/sink_dac.sp` | 5-bit stimulation sink, 30 uA + code·65/31 uA, triode segments on a foot regulated at 0.1 V behind a 5 V pass device, and the `iref` reference diode (`nbias`) | schematic |
 | `output_cap` | `cells/output_cap.sp` | 100 pF MIM output capacitor | schematic |
@@ -56,50 +56,64 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 
 ## Results
 
-The figures below come from the sign-off table of the CI run of commit 869a668 (`bash .ci/run` in a fresh clone with an empty HOME, 1469 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim.
+The figures below come from the sign-off table of the CI run of commit 80f2b98 (`bash .ci/run` in a fresh clone with an empty HOME, 1411 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| regulation_typical, mean of `sense` 10 to 15 us after `en`, 95 uA into 30 kOhm | 0.30 to 0.55 V | 0.379 V | | | met |
-| regulation_low, lowest one-cycle mean | at least 0.30 V | 0.376 V | 0.351 V | 0.373 V | met |
-| regulation_high, highest one-cycle mean | at most 0.55 V | 0.382 V | 0.388 V | 0.382 V | met |
-| control_current, mean `vdd` current while regulating | at most 40 uA | 32.7 uA | (27.0 uA) | (43.6 uA) | met at tt, the only corner judged |
-| load_step_recovery, 50 uA from 30 to 70 kOhm after a 1 us gap | at most 5 us | 2.21 us | 1.92 us | 2.21 us | met |
-| output_efficiency_60u_50k | at least 80 % | 88.8 % | 88.8 % | 88.9 % | met |
-| output_efficiency_95u_30k | at least 80 % | 88.3 % | 88.3 % | 88.4 % | met |
-| total_efficiency, 60 uA into 50 kOhm (stretch) | at least 40 % | 35.7 % | 41.7 % | 31.1 % | missed at tt and fast_hot |
-| threshold_after_trim, 20 samples at -20 C and 85 C | at most 12 mV | | 6.53 mV worst | | met |
-| threshold_before_trim, the same at the reset code (stretch) | at most 12 mV | | 25.6 mV worst | | missed |
+| regulation_typical, mean of `sense` 10 to 15 us after `en`, 95 uA into 30 kOhm | 0.30 to 0.55 V | 0.366 V | | | met |
+| regulation_low, lowest one-cycle mean | at least 0.30 V | 0.366 V | 0.357 V | 0.360 V | met |
+| regulation_high, highest one-cycle mean | at most 0.55 V | 0.366 V | 0.360 V | 0.366 V | met |
+| control_current, mean `vdd` current while regulating | at most 40 uA | 34.5 uA | (27.4 uA) | (49.1 uA) | met at tt, the only corner judged |
+| load_step_recovery, 50 uA from 30 to 70 kOhm after a 1 us gap | at most 5 us | 2.51 us | 2.07 us | 2.66 us | met |
+| output_efficiency_60u_50k | at least 80 % | 89.1 % | 89.0 % | 89.3 % | met |
+| output_efficiency_95u_30k | at least 80 % | 88.6 % | 88.7 % | 88.8 % | met |
+| total_efficiency, 60 uA into 50 kOhm (stretch) | at least 40 % | 38.9 % | 45.2 % | 33.1 % | missed at tt and fast_hot |
+| threshold_after_trim, 20 samples at -20 C and 85 C | at most 12 mV | | 6.68 mV worst | | met |
+| threshold_before_trim, the same at the reset code (stretch) | at most 12 mV | | 22.2 mV worst | | missed |
 | calibration_time, `done` after `pgood` | at most 8 us | 5.99 us | 5.99 us | 5.99 us | met |
 | sink_full_scale, 20 samples at 0.30 V (stretch) | at most 3 % | 5.51 % worst | | | missed |
-| channel_load_current (own row), load current against the programmed 95 uA | at most 2 % | 0.15 % | 0.98 % | 0.93 % | met |
-| step_load_current (own row), from 1 us after the gap | at most 2 % | 0.48 % | 0.46 % | 0.90 % | met |
-| efficiency_load_current_60u_50k (own row) | at most 2 % | 0.03 % | 0.80 % | 1.08 % | met |
-| efficiency_load_current_95u_30k (own row) | at most 2 % | 0.16 % | 1.09 % | 0.91 % | met |
+| channel_load_current (own row), load current against the programmed 95 uA | at most 2 % | 0.13 % | 0.93 % | 0.93 % | met |
+| step_load_current (own row), from 1 us after the gap | at most 2 % | 1.00 % | 0.72 % | 1.61 % | met |
+| efficiency_load_current_60u_50k (own row) | at most 2 % | 0.01 % | 0.82 % | 1.03 % | met |
+| efficiency_load_current_95u_30k (own row) | at most 2 % | 0.13 % | 0.93 % | 0.95 % | met |
 | sink_compliance (own row), current at 0.25 V against 1 V | at most 1 % | 0.062 % | 0.101 % | 0.041 % | met |
+| input_overhead (own row), input current that reaches neither the load nor the output, 60 uA into 50 kOhm | at most 15 uA | 28.0 uA | 23.9 uA | 32.3 uA | pending |
+| junction_forward_bias (own row), highest `vin` - `vmax` over a cold start of the power path | at most 0.4 V | 1.005 V | 1.072 V | 0.912 V | pending |
+| output_junction_bias (own row), highest `vout` - `vmax` over the same run | at most 0.4 V | 0.124 V | 0.079 V | 0.169 V | met |
 | model_agreement | at most 3 points | not built | | | pending |
 | logic_bench, logic_reset | 0 | not built | | | pending |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 
-The input current that does not reach the load (`overhead_ua` of the `efficiency` bench) is 33.1 uA at tt, 29.0 uA at slow_cold and 37.1 uA at fast_hot at 60 uA into 50 kOhm, against the plan's 15 uA, which is why total efficiency misses its stretch limit.
+Total efficiency misses its stretch limit at tt and fast_hot because of the input overhead, which the plan budgets at 15 uA. The two junction rows come from the `power_path_start` bench (switch, driver and crossing comparator drawn, a cold start into 100 pF, 2 pF and 30 kOhm). In the first input cycle of a cold start `vmax` starts at 0 V and no device conducts until `vin` is a PMOS threshold above it. The design notes record the attempts at both pending rows.
 
 Each drawn block is also judged alone in its own configuration (limits of the project's own):
 
 | Block | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | `rect_switch` | on-resistance at Vsg 3.5 V | at most 500 ohm | 340 ohm | 313 ohm | 369 ohm | met |
-| `gate_driver` | `demand` falling to the gate at `vmax` - 1 V | at most 0.5 ns | 0.66 ns | 0.93 ns | 0.57 ns | pending |
-| `crossing_comparator` | `vin` falling through `vout` to `window` falling | at most 2.2 ns at slow_cold | (2.45 ns) | 2.02 ns | (2.60 ns) | met at slow_cold, the only corner judged |
-| `headroom_comparator` | delay on a 100 mV/ns ramp of `sense` | at most 2.0 ns | 3.20 ns | 3.51 ns | 3.40 ns | pending |
-| `offset_trim` | threshold step from code 15 to 16 | 2 to 4.8 mV | 2.97 mV | 2.62 mV | 3.95 mV | met |
+| `gate_driver` | `demand` falling to the gate at `vmax` - 1 V | at most 0.5 ns | 0.30 ns | 0.45 ns | 0.24 ns | met |
+| `crossing_comparator` | `vin` falling through `vout` to `window` falling | at most 2.2 ns at slow_cold | | 1.34 ns | | met at slow_cold, the only corner judged |
+| `headroom_comparator` | delay on a 100 mV/ns ramp of `sense` | at most 2.0 ns | 1.51 ns | 1.61 ns | 1.49 ns | met |
+| `offset_trim` | threshold step from code 15 to 16 | 2 to 4.8 mV | 3.18 mV | 2.65 mV | 3.99 mV | met |
 
-The figures in parentheses are printed but not judged: they come from the block's run at tt and fast_hot before its row was limited to slow_cold. DRC (KLayout and Magic) and LVS (netgen) are clean on all five blocks. The two delay rows are missed because the plan's loop budget of 2.5 ns (comparator and gate path) is missed: the `loop_delay` bench reads 2.49, 2.91 and 2.46 ns on the schematics and 3.88, 4.63 and 3.96 ns drawn (tt, slow_cold, fast_hot), so drawing added 1.4 to 1.7 ns. The band does not depend on it as the plan feared, because the comparator sees each rise of `vout` directly through its feed-forward: with every block drawn the one-cycle means span 0.376 to 0.382 V, 0.351 to 0.388 V and 0.373 to 0.382 V at tt, slow_cold and fast_hot, and with every block as its schematic (`signoff sim signoff/pegtrim.toml channel --schematic`, same commit) 0.361 to 0.373 V, 0.356 to 0.360 V and 0.354 to 0.377 V. Drawing raised the highest one-cycle mean by 10, 28 and 6 mV.
+DRC (KLayout and Magic) and LVS (netgen) are clean on all five blocks. The comparator meets its row because two 72 fF capacitors from `vout` lift its mirror nodes as soon as `vout` rises, and the driver meets its row because a cascoded thin-oxide pull-down turns the switch off straight from the 1.8 V side. With both, the loop tops up in almost every input cycle, so the one-cycle means at 95 uA into 30 kOhm span only 0.366 V at tt, 0.357 to 0.360 V at slow_cold and 0.360 to 0.366 V at fast_hot.
+
+Drawing the core changes the loop as follows (same design as commit 80f2b98, `signoff sim` with and without `--schematic`):
+
+| Figure | View | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `loop_delay`, 100 mV/ns on `sense` to the switch gate at `vmax` - 1 V (plan: at most 2.5 ns) | schematic | 1.03 ns | 1.22 ns | 0.92 ns |
+| | drawn | 1.78 ns | 2.11 ns | 1.68 ns |
+| one-cycle means of `sense`, 95 uA into 30 kOhm | schematic | 0.354 V | 0.361 V | 0.348 V |
+| | drawn | 0.366 V | 0.357 to 0.360 V | 0.360 to 0.366 V |
+
+Drawing adds 0.75 to 0.89 ns to the loop and moves the highest one-cycle mean by +12, -1 and +18 mV.
 
 ![Start-up and regulation of the channel at tt](doc/channel_tt.png)
 
-The plot shows a `channel` run at tt with every block drawn, drawn with `python3 -m pegtrim.plot RUN_FOLDER doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us and `en` rises at 9.5 us. `vout` then overshoots to 4.3 V at about 10.8 us, with `sense` near 1 V, while the sink's foot amplifier recovers from the saturation that the low `sense` of the start-up drove it into, and the one-cycle means of `sense` are back in the 0.30 to 0.55 V band from 12.3 us on.
+The plot shows the `channel` run at tt of the CI run above, drawn with `python3 -m pegtrim.plot RUN_FOLDER doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us and `en` rises at 9.5 us. `vout` then overshoots to 4.3 V at about 11 us, with the one-cycle mean of `sense` above 1 V, because the sink carries more than its programmed current while `sense` rises out of the start-up (design notes), and the one-cycle means are back in the 0.30 to 0.55 V band from about 12.5 us on.
 
-The review runs (`make pads`, `make range`, `make power-up`, `make crossings`, `make mismatch`) and their results are in the design review in `doc/`. In short: the band keeps at least 0.12 V of margin below 0.50 V with up to 10 pF on `sense` (the largest pad run), and with the pads over the operating range that the input peak allows; `vmax` peaks at 5.31 V at fast_hot and stays below the input peak; the forward bias of the switch's junctions still reaches 0.56 to 1.07 V against 0.4 V.
+The review runs (`make pads`, `make range`, `make power-up`, `make crossings`, `make mismatch`) and their results are in the design review in `doc/`. In short, on the drawn core of commit 80f2b98: the highest one-cycle mean stays at 0.368 V or below, at least 0.13 V under 0.50 V, with up to 10 pF on `sense` (the largest pad run), and the band and the load current hold with the pads over the operating range that the input peak allows. `vmax` peaks at 5.31 V at fast_hot and stays below the input peak. Every 5 V device stays within 5.5 V in a cold start at fast_hot, and four 1.8 V devices of the sink read 5 mV over 1.98 V for about 1 ns when it turns on. The forward bias of the switch's source junction still reaches 0.91 to 1.07 V in the first input cycle and 0.61 to 0.84 V later, against 0.4 V, and the window turns on in up to 3.42 ns at slow and 85 C against the plan's 3 ns, with the net charge still above its budget.
 
 ## Layout
 
@@ -108,11 +122,11 @@ The five blocks of the core are drawn by `layout/core.py` (device and wiring fun
 | Block | Drawn size | Area | Matching and protection |
 |---|---|---|---|
 | `rect_switch` | 51.6 x 38.5 um | 1988 um² | Mp inside an n-well ring on `vmax` and a p+ ring on `vss`, reservoir MIM beside it |
-| `gate_driver` | 50.2 x 37.9 um | 1899 um² | turn-off nets kept in one routing channel |
-| `crossing_comparator` | 84.9 x 54.6 um | 4638 um² | bulk switches inside an n-well ring on `vmax` and a p+ ring on `vss` |
-| `headroom_comparator` | 48.4 x 70.7 um | 3424 um² | input pair ABBAABBA and pass devices ABBA with dummies, loads and mirrors common-centroid, feed-forward MIM above the pair |
+| `gate_driver` | 45.5 x 37.8 um | 1720 um² | turn-off nets kept in one routing channel, thin-oxide pull-down beside the NAND |
+| `crossing_comparator` | 86.9 x 54.6 um | 4747 um² | bulk switches inside an n-well ring on `vmax` and a p+ ring on `vss` |
+| `headroom_comparator` | 48.4 x 70.7 um | 3424 um² | input pair ABBAABBA and pass devices ABBA with dummies, loads and mirrors common-centroid, feed-forward MIM above the pair with the two lead MIMs beside it |
 | `offset_trim` | 42.1 x 84.0 um | 3535 um² | 31 units and the reference in a 5 x 7 array with every bit centred, ring of dummies |
-| drawn core | | 15484 um² | |
+| drawn core | | 15414 um² | |
 
 The areas are the `area_um2` figures of the `analog` configurations. `output_cap` (55 MIM units of 30 x 30 um, 49,500 um² of plate) and `sink_dac` are not drawn, so the channel's area is not known yet.
 
@@ -136,7 +150,7 @@ Run the tests (pytest on the measurements, then `signoff run` on each configurat
 
 | Target | Runs |
 |---|---|
-| `make review` | the cases of the first review of the plan |
+| `make review` | the cases of the first review of the plan, and the current limit at the lowest output of the second |
 | `make pads` | the pad on `sense` at 1, 2, 5 and 10 pF, at tt and fast_hot, 95 uA into 30 kOhm and 50 uA into 70 kOhm |
 | `make range` | the channel at four load points and three corners, with the band, output efficiency and load current of each |
 | `make power-up` | a cold start at each corner, with the peak of `vmax`, the forward bias of the switch's junctions and the worst voltage across each class of device (`pegtrim/stress.py`) |

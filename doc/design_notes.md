@@ -20,7 +20,7 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 1. The crossing comparator's 60 uA sink from `vin` ran for the whole window. It now sinks 2.5 uA until a peak latch arms a 40 uA sink, once `vin` comes within about 0.12 V of `vmax`, and `detectb` clears the latch when the window closes. The block's `vin` current at `vout` = 3.3 V (`power_path`, tt) fell from 31.2 to 27.7 uA while conducting and from 24.8 to 20.0 uA idle. `overhead_ua` read 33.1, 29.0 and 37.1 uA at tt, slow_cold and fast_hot. At tt the crossing comparator drew 21.5 uA of its own from `vin`, the gate driver 5.4 uA from `vin` through its current limit and 3.7 uA from `vmax`.
 2. A second detector that armed the strong sink only once `vin` fell back from `vmax` saved 2.7 uA on the schematic, but the drawn block then turned the window off after 8.5 to 8.8 ns at slow_cold. The detector followed `vin` down and was emptied only by a 5 uA sink on about 20 fF of wiring, so the strong sink started after the crossing. Not kept.
 3. A 25 uA strong sink with a 1.25 uA reference read 26.9 uA at tt, but the drawn window turn-off slowed to 2.69 ns at tt and 3.06 ns at fast_hot, and the reverse charge at fast_hot rose from 2.94 to 3.38 pC. Not kept.
-4. Kept: the reference sink at 1.25 uA (L 4 um), so that `detect` starts to fall just before `vin` crosses `vout`, with a 30 uA strong sink and the bulk-gate bias at 0.5 uA; and in the gate driver a least-width replica with a 90 uA limit sink (see "Current limit"). `overhead_ua` now reads 28.1, 24.6 and 31.6 uA at tt, slow_cold and fast_hot (crossing comparator changed alone), and total efficiency 37.5, 44.3 and 32.8 %. The crossing comparator draws 18.1 uA of its own from `vin` at tt. Of that, the strong sink from the peak latch to the end of the window takes about 6 uA, the power-up pull-down of `bulk_in`, which fires at every peak, about 3 uA with its recharge, the window and latch inverters about 3.5 uA, and the references and leakage about 2 uA. The gate driver takes 2.4 uA from `vin` and 4.7 uA from `vmax`.
+4. Kept: the reference sink at 1.25 uA (L 4 um), so that `detect` starts to fall just before `vin` crosses `vout`, with a 30 uA strong sink and the bulk-gate bias at 0.5 uA; and in the gate driver a least-width replica with a 90 uA limit sink (see "Current limit"). `overhead_ua` read 28.1, 24.6 and 31.6 uA at tt, slow_cold and fast_hot with the crossing comparator changed alone, and reads 28.0, 23.9 and 32.3 uA with every change of this list and of the loop delay in place (row `input_overhead`, CI run of commit 80f2b98), with total efficiency 38.9, 45.2 and 33.1 %. The crossing comparator draws 18.1 uA of its own from `vin` at tt. Of that, the strong sink from the peak latch to the end of the window takes about 6 uA, the power-up pull-down of `bulk_in`, which fires at every peak, about 3 uA with its recharge, the window and latch inverters about 3.5 uA, and the references and leakage about 2 uA. The gate driver takes 2.4 uA from `vin` and 4.7 uA from `vmax`.
 
 The remaining 9 to 17 uA above the budget sit in the strong sink and the `vmax` keeper, and gating either one by a slower detector lost the window turn-off once drawn. A turn-off that does not rest on a microamp bleed, such as a latched comparator clocked by the crossing itself, has not been tried.
 
@@ -40,6 +40,8 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 **Window turn-off of the drawn power path.** With its first 40 uA strong sink the drawn crossing comparator turned `window` off in 2.02 ns at slow_cold (its own row, 2.2 ns), but 2.45 ns at tt and 2.60 ns at fast_hot, because the sink slews `detect` at about 0.05 ns per fF. With the 1.25 uA reference of input-overhead attempt 4 it reads 2.12, 1.34 and 2.45 ns at tt, slow_cold and fast_hot, and the window turns on 0.4 to 0.5 ns later (1.47, 1.68 and 1.36 ns), while the net charge at slow_cold rises from 10.56 to 11.28 pC because the reverse charge falls from 1.66 to 0.56 pC. The figures below come from the 40 uA design. In `power_path` with every power block drawn, the crossing of `vin` through `vout` to the switch off took 2.65 ns at slow and 85 C, 2.67 ns at slow_cold with a 5.5 V peak, 2.83 ns at fast and 1.62 V, 2.83 ns at fast_hot with a 4.5 V peak and 2.71 to 2.79 ns at tt with high and low passives (`make crossings`), against the plan's 2.5 ns, which it names at slow_cold. The net charge still holds at those crossings (7.9 pC at slow and 85 C against 7.4 pC). A 50 uA strong sink and a first receiver PMOS of W 0.84 um brought the block alone to 1.89, 1.42 and 2.07 ns on a copy of its extracted netlist (tt, slow_cold, fast_hot), at a cost in input overhead that was not measured, and were not adopted.
 
+**Window turn-on near its budget.** The plan allows 3 ns from `vin` rising through `vout` to the switch on at slow_cold. The 1.25 uA reference of input-overhead attempt 4 delays `window` by 0.4 to 0.5 ns, and the narrower `xp1` of loop-delay attempt 7 slows the driver's turn-on by about 0.7 ns. In `power_path` (drawn, commit 80f2b98) the turn-on now takes 2.78, 2.97 and 2.76 ns at tt, slow_cold and fast_hot, 2.89 to 3.11 ns over 10 mismatch samples at slow_cold, and 3.42 ns at slow and 85 C. The net charge that the budget protects still holds, 10.4 to 10.5 pC at slow_cold and 7.68 pC at slow and 85 C against 7.4 pC, but the margin at slow and 85 C fell from 0.5 to 0.28 pC. No attempt has been made yet.
+
 **Slow window turn-on.** The first crossing comparator took 2.9 ns to turn on at slow_cold. The `vin` edge coupled through the input device's gate capacitance into the common gate and moved it by about 0.13 V. A 53 fF capacitor from the common gate to `vout` holds it, and the turn-on is now 2.46 ns.
 
 **Receiver threshold.** The common-gate output `detect` rises only to `vin`, which can sit up to 1.6 V below `vmax`. The first inverter is ratioed to a low threshold and the `vin`-side sink runs at 60 uA, which keeps the window turn-off within 2.5 ns (1.89 ns at slow_cold).
@@ -56,7 +58,7 @@ The budget of 0.4 V is still missed in two places. In the first input cycle of a
 
 **Level-shifter node above vmax.** The cold-start stress run at fast_hot found `lsb` 0.9 V above `vmax` for about 1 ns at the end of each window, and 5.85 V across the level shifter's NMOS. The series pair of the NAND had `lsb` on top, so its channel followed `offh` up when `window` fell and coupled into `lsb`, which only a weak PMOS holds. `window` is now on top of the stack, and the `lsb` device keeps the middle node at `vss`.
 
-**Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. Once drawn, the comparator took 1.0 to 1.25 ns more and the gate driver 0.17 to 0.31 ns more (their own rows, below). The band holds with a wide margin (the feed-forward note above), so the overshoot that the budget guards against is not what limits the channel now. The budget itself stays missed. Attempts:
+**Loop delay past 2.5 ns.** The `loop_delay` bench (100 mV/ns ramp on `sense`, switch gate to `vmax` - 1 V) gave 2.42, 2.82 and 2.56 ns at tt, slow_cold and fast_hot with the first comparator, and 3.04, 3.69 and 2.95 ns with the third, against the plan's 2.5 ns at every corner. The comparator takes 2.5 to 2.9 ns of it, and the gate path 0.5 to 0.7 ns. Once drawn, the comparator took 1.0 to 1.25 ns more and the gate driver 0.17 to 0.31 ns more (their own rows, below). The band held with a wide margin even then (the feed-forward note above). Attempts 7 and 10 met the budget: the drawn loop now takes 1.78, 2.11 and 1.68 ns at tt, slow_cold and fast_hot, and 1.03, 1.22 and 0.92 ns on the schematics (`loop_delay`, commit 80f2b98). Attempts:
 
 1. Comparator with a 1:1 push-pull output stage and clamps on its output node (the third comparator): 3.04 ns at tt.
 2. Output mirrors at 1:1.5 (`xout_n` W 3 um, `xout_p` W 6 um): the comparator's delay moved from 2.42 to 2.47 ns at tt and from 2.80 to 2.48 ns at slow_cold, for 3.7 uA more from `vdd`, but the threshold at code 16 moved to -14.3 mV (tt) and -19.0 mV (slow_cold), which eats the trim range. Not kept.
@@ -75,7 +77,7 @@ Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at 
 
 ## Efficiency
 
-**Total efficiency below the stretch limit.** At 60 uA into 50 kOhm, tt, the `efficiency` bench of run full2 gives 33.5 % against a stretch limit of 40 %. Over the 14 measured cycles the `vin` pin takes 392 uW and `vdd` 52 uW, while the output takes 171 uW and the load 149 uW. The mean input current is 85 uA for a 55 uA load. The crossing comparator's 60 uA sink from `vin`, which runs while `vin` is above `vout`, and the 6 uA of the held `vmax` account for most of the difference, and the rest is the drop across Mp during conduction. A smaller sink slows the window turn-off, which the reverse-charge budget needs at slow_cold. The attempts at the overhead are under "Input overhead" above, and they raised total efficiency to 37.5, 44.3 and 32.8 % at tt, slow_cold and fast_hot (drawn), so the stretch limit is still missed at tt and fast_hot.
+**Total efficiency below the stretch limit.** At 60 uA into 50 kOhm, tt, the `efficiency` bench of run full2 gives 33.5 % against a stretch limit of 40 %. Over the 14 measured cycles the `vin` pin takes 392 uW and `vdd` 52 uW, while the output takes 171 uW and the load 149 uW. The mean input current is 85 uA for a 55 uA load. The crossing comparator's 60 uA sink from `vin`, which runs while `vin` is above `vout`, and the 6 uA of the held `vmax` account for most of the difference, and the rest is the drop across Mp during conduction. A smaller sink slows the window turn-off, which the reverse-charge budget needs at slow_cold. The attempts at the overhead are under "Input overhead" above, and total efficiency now reads 38.9, 45.2 and 33.1 % at tt, slow_cold and fast_hot (drawn, CI run of commit 80f2b98), so the stretch limit is still missed at tt and fast_hot.
 
 ## Headroom comparator and offset trim
 
