@@ -63,7 +63,7 @@ review: rtl
 	-$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at vdd_off=1 --out build/review/vdd_off | tee build/review/vdd_off.log
 	-$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tgap=14.51u --at gap=10u --out build/review/dr7 | tee build/review/dr7.log
 	-$(SIGNOFF) sim $(REVIEW) review_channel --corner tt --samples 0 --at tdip=14.51u --out build/review/dr8 | tee build/review/dr8.log
-	-$(SIGNOFF) sim $(REVIEW) current_limit --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/dr13 | tee build/review/dr13.log
+	-$(SIGNOFF) sim $(REVIEW) power_path --corner tt,slow_cold,fast_hot --samples 0 --at vout_hold=1.25 -j 3 --out build/review/dr13 | tee build/review/dr13.log
 
 # pad on sense at 1, 2, 5 and 10 pF, highest one-cycle mean of each
 pads: rtl

@@ -77,6 +77,11 @@ echo "q_forward_pc = $&q_forward_pc"
 echo "q_reverse_pc = $&q_reverse_pc"
 echo "q_net_pc = $&q_net_pc"
 
+* peak switch current in the same cycle, the current limit at a low vout
+meas tran i_peak max forward from=221.24n to=294.98n
+let i_peak_ma = i_peak * 1e3
+echo "i_peak_ma = $&i_peak_ma"
+
 * time the window edges
 meas tran t_rise when vin_over=0 rise=1 td=221.24n
 meas tran t_on when gate_on=0 fall=1 td=$&t_rise

@@ -96,7 +96,7 @@ After the first whole channel, its netlists and runs that changed only the load 
      - high
      - The turn-off slope is largest at the lowest ``vout``: 10.2 mA and 115 mV/ns at code 0 into 30 kOhm, fast_hot.
      - The turn-on edge pulls the gate down through a 200 uA sink and a replica of the switch from ``vin``, so the switch carries at most about 5 mA.
-     - ``current_limit`` (``vout`` held at 1.25 V, drawn, commit 80f2b98, replica at a 48th of the switch with a 90 uA sink): 4.62, 5.42 and 6.02 mA at slow_cold, tt and fast_hot (59 mV/ns on 102 pF at fast_hot). With the first replica (a 22nd, 200 uA) a copy of this bench read 4.6, 5.5 and 6.4 mA, and ``power_path`` a net charge of 10.8 pC at slow_cold with ``vout`` at 3.92 V. ``make range`` at 30 uA into 30 kOhm: see RANGE below. Passed.
+     - ``power_path`` with ``vout`` held at 1.25 V (``i_peak_ma``, ``make review``, drawn, replica at a 48th of the switch with a 90 uA sink, design of commit 80f2b98): 4.62, 5.42 and 6.02 mA at slow_cold, tt and fast_hot (59 mV/ns on 102 pF at fast_hot). With the first replica (a 22nd, 200 uA): 4.6, 5.5 and 6.4 mA, and a net charge of 10.8 pC at slow_cold with ``vout`` at 3.92 V, now 10.5 pC. ``make range`` at 30 uA into 30 kOhm: see RANGE below. Passed.
    * - DR-14
      - low
      - At 60 uA into 50 kOhm the crossing comparator's 60 uA sink ran for 27 % of the period, and the input overhead was 22 uA against 15 uA.
