@@ -6,7 +6,7 @@
 * Put demand on the top input (A). On the bottom input, with active low, each
 * fall of demand during calibration left the stack node floating at -0.2 V,
 * 2.2 V below the output.
-xnand demand active vss vss vdd vdd offb sky130_fd_sc_hd__nand2_2 $ drives xnl and xnb, offb in 0.12 ns at slow_cold against 0.17 ns with the nand2_1 (drv_edges, schematic)
+xnand demand active vss vss vdd vdd offb sky130_fd_sc_hd__nand2_2 $ drives xnl and xnb, offb in 0.12 ns at slow_cold against 0.17 ns with the nand2_1 (schematic)
 xinv offb vss vss vdd vdd on sky130_fd_sc_hd__inv_1
 
 * level shifter to vmax
@@ -53,7 +53,7 @@ xp2 gate onh vmax vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=4 ad=1.86 as=2
 * never reaches vout, so the replica is at the minimum width.
 xn2 gate onh pull vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.5 ad=0.465 as=0.465 pd=3.62 ps=3.62 $ switch in series with the limit sink, 440 uA/um at Vgs 4.0, nfet_g5v0d10v5 table
 xlimit pull limit_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=18 nf=2 ad=2.79 as=5.58 pd=18.62 ps=37.24 $ 9 times the 10 uA bias diode of W 2, 90 uA
-xreplica gate gate vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.42 ad=0.1302 as=0.1302 pd=1.46 ps=1.46 $ a 48th of the switch, 4.6 to 6.0 mA at vout 1.25 V (drv_limit, drawn, slow_cold to fast_hot)
+xreplica gate gate vin vmax sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.42 ad=0.1302 as=0.1302 pd=1.46 ps=1.46 $ a 48th of the switch, 4.6 to 6.0 mA at vout 1.25 V (power_path, drawn, slow_cold to fast_hot)
 
 * Filter the limit gate from nbias, so that the edges on pull do not kick the
 * shared bias through the 0.2 pF of xlimit's gate.

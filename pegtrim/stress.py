@@ -147,7 +147,7 @@ def held(values, width):
 
 def worst_stress(devices, wave, hold=HOLD, grid=GRID):
     """Worst held |Vgs|, |Vgd|, |Vds| and bulk-junction voltage of every device class,
-    each with the device, the time and the instantaneous peak of that class."""
+    each with the device, the time and the peak of that class on the resampling grid."""
     time = wave["time"]
     uniform = np.arange(time[0], time[-1], grid)
     width = max(1, int(round(hold / grid)))
