@@ -10,9 +10,9 @@ CONFIG := signoff/pegtrim.toml
 
 RTL_OUT := build/rtl/trim_cal
 
-.PHONY: all tables rtl layout test check channel signoff review pads range power-up crossings mismatch plots clean
+.PHONY: all tables rtl model model-efficiency model-comparator layout flow test check channel signoff review pads range power-up crossings mismatch noise trains sweep plots clean
 
-all: rtl tables layout
+all: rtl model tables layout
 
 # device tables at tt
 tables:
@@ -25,9 +25,30 @@ $(RTL_OUT): rtl/trim_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# channel model for ngspice
+MODEL_OUT := build/model/pegtrim_channel.osdi
+model: $(MODEL_OUT)
+
+$(MODEL_OUT): model/pegtrim_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# efficiency of the channel model at tt with its default parameters, into build/model/
+model-efficiency: rtl model
+	$(SIGNOFF) sim model/review.toml model_efficiency --corner tt --samples 0 --out build/model/efficiency
+
+# comparator delay against the ramp rate, transistors and model, into build/model/
+model-comparator: layout model
+	$(SIGNOFF) sim model/comparator.toml comparator_ramp comparator_lead --corner tt --samples 0 --at rate=1e8,3e7,1e7,3e6,1e6 -j 2 --out build/model/comparator
+	$(SIGNOFF) sim model/review.toml comparator_ramp_model comparator_lead_model --corner tt --samples 0 --at rate=1e8,3e7,1e7,3e6,1e6 -j 2 --out build/model/comparator_model
+
 # drawn blocks, into build/gds/
 layout:
 	$(PYTHON) layout/core.py
+
+# calibration logic through the OpenROAD flow, into build/flow/
+flow:
+	bash flow/run.sh
 
 # measurement tests
 test:
@@ -41,7 +62,7 @@ channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # every configuration in signoff/
-signoff: rtl layout
+signoff: rtl model layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -103,7 +124,31 @@ mismatch: rtl
 	-$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --samples 10 -j 8 --out build/review/mismatch_power_path | tee build/review/mismatch_power_path.log
 	-$(SIGNOFF) sim $(CONFIG) sink --corner tt,slow_cold,fast_hot --samples 20 -j 8 --out build/review/mismatch_sink | tee build/review/mismatch_sink.log
 
-# plot of the last channel run at tt, and of the drawn core
-plots: layout
-	$(PYTHON) -m pegtrim.plot build/signoff/pegtrim.sim.channel/spec/channel/tt doc/channel_tt.png
+# input-referred noise of the headroom comparator from .noise, an estimate
+noise:
+	mkdir -p build/review
+	-$(SIGNOFF) sim $(REVIEW) comparator_noise --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/noise | tee build/review/noise.log
+
+# long records on the model: pulse trains, and the efficiency sweep with its CSV and plot
+trains: rtl model
+	mkdir -p build/review
+	$(SIGNOFF) sim $(REVIEW) trains --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/trains | tee build/review/trains.log
+
+sweep: rtl model
+	mkdir -p build/review
+	$(SIGNOFF) sim $(REVIEW) sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/sweep | tee build/review/sweep.log
+	$(PYTHON) -m pegtrim.sweep report build/review/sweep doc/efficiency_sweep.png | tee build/review/sweep_report.log
+
+# datasheet plots of the channel, step and calibration benches at tt and of the
+# drawn core (PLOT_RUN=FOLDER draws an earlier run of the three benches instead)
+PLOT_BENCHES := channel step calibration
+PLOT_DIR = $(or $(PLOT_RUN),build/plots)
+plots: rtl layout
+ifeq ($(PLOT_RUN),)
+	rm -rf build/plots
+	$(SIGNOFF) sim $(CONFIG) $(PLOT_BENCHES) --corner tt --samples 0 -j 2 --out build/plots | tee build/plots.log
+endif
+	$(PYTHON) -m pegtrim.plot startup $(PLOT_DIR)/spec/channel/tt doc/startup_tt.png
+	$(PYTHON) -m pegtrim.plot step $(PLOT_DIR)/spec/step/tt doc/step_tt.png
+	$(PYTHON) -m pegtrim.plot calibration $(PLOT_DIR)/spec/calibration/tt doc/calibration_tt.png
 	$(PYTHON) layout/plot_core.py doc/core.png

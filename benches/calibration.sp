@@ -58,6 +58,9 @@ run
 let difference = v(sense) - v(vref)
 let code = 16 * (v(trim4) gt 0.9) + 8 * (v(trim3) gt 0.9) + 4 * (v(trim2) gt 0.9) + 2 * (v(trim1) gt 0.9) + (v(trim0) gt 0.9)
 
+* waveforms for the calibration plot
+wrdata calibration.txt v(sense) v(vref) v(demand) v(done) code
+
 * window edges of each ramp
 let first_top = 0.5e-6 + ramp
 let first_end = 0.5e-6 + 2 * ramp

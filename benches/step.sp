@@ -20,9 +20,9 @@ vloadmeter load_bottom sense 0
 
 .control
 set num_threads=1
-save v(sense) i(vloadmeter)
+save v(sense) v(vout) i(vloadmeter)
 run
 let programmed = 0 * time + iprog
-wrdata step.txt v(sense) i(vloadmeter) programmed
+wrdata step.txt v(sense) v(vout) i(vloadmeter) programmed
 .endc
 .end

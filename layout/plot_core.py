@@ -46,7 +46,7 @@ def block_polygons(name):
 
 
 def main(output):
-    figure, axes = plt.subplots(figsize=(8, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 2.4), dpi=100)
     x = 0.0
     for name in BLOCKS:
         groups, ((x0, y0), (x1, y1)) = block_polygons(name)
@@ -55,15 +55,15 @@ def main(output):
             if shapes:
                 axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
         axes.text(x + (x1 - x0) / 2, -6, f"{name}\n{x1 - x0:.0f} x {y1 - y0:.0f} um",
-                  ha="center", va="top", fontsize=6)
+                  ha="center", va="top", fontsize=8)
         print(f"drew {name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
         x += (x1 - x0) + GAP
     axes.set_xlim(-GAP, x)
     axes.autoscale(axis="y")
-    axes.set_ylim(-25, axes.get_ylim()[1])
+    axes.set_ylim(-30, axes.get_ylim()[1])
     axes.set_aspect("equal")
     axes.axis("off")
-    figure.tight_layout()
+    figure.subplots_adjust(left=0.01, right=0.99, bottom=0.01, top=0.99)
     figure.savefig(output)
     print("wrote", output)
 

@@ -14,7 +14,8 @@ import numpy as np
 
 INPUT_PERIOD = 1 / 13.56e6
 CHANNEL_COLUMNS = ["sense", "ivdd", "vout", "iload", "programmed"]
-STEP_COLUMNS = ["sense", "iload", "programmed"]
+STEP_COLUMNS = ["sense", "vout", "iload", "programmed"]
+CALIBRATION_COLUMNS = ["sense", "vref", "demand", "done", "code"]
 EFFICIENCY_COLUMNS = ["vout", "sense", "iload", "vin", "iin", "vdd", "ivdd", "programmed"]
 
 # output capacitor and the vout pad at nominal, for the stored-charge correction

@@ -141,3 +141,12 @@ def test_channel_figures_print_every_figure(tmp_path, capsys):
     # Load power 252 + (266.24 - 252) / 4 uW over an output power of 3.2 V * 93.1 uA.
     load = 252e-6 + (266.24e-6 - 252e-6) / 4
     assert float(printed["output_pct"].split()[0]) == pytest.approx(100 * load / (3.2 * 93.1e-6), rel=1e-5)
+
+
+def test_step_figures_read_the_step_columns(tmp_path, capsys):
+    (tmp_path / "step.txt").write_text((CASES / "step.txt").read_text())
+    measure.step_figures(tmp_path, 10 * PERIOD, 80 * PERIOD)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["recover_us"]) == pytest.approx(1e6 * 20 * PERIOD, rel=1e-5)
+    # vout at 3.0 V in the second column must not be read as the load current
+    assert float(printed["iload_error_pct"]) == pytest.approx(2.0, rel=1e-5)

@@ -47,6 +47,10 @@ def main():
     write("recover_low.txt", time, [np.where(cycle < 30, 0.25, 0.40)])
     write("never_settles.txt", time, [np.where(cycle < 79, 0.40, 0.60)])
 
+    # load step: sense high for 30 cycles, vout 3.0 V, 49 uA in the load for 50 uA programmed
+    write("step.txt", time, [np.where(cycle < 30, 0.60, 0.40), np.full_like(time, 3.0),
+                             np.full_like(time, 49e-6), np.full_like(time, 50e-6)])
+
     # efficiency: vout 3.2 V, sense 0.35 V, 95 uA in the load for 90 uA programmed;
     # vin 4 V at 100 uA, vdd 1.8 V at 20 uA
     time = time_axis(20)

@@ -109,9 +109,21 @@ Drawing the core changes the loop as follows (same design as commit 80f2b98, `si
 
 Drawing adds 0.75 to 0.89 ns to the loop and moves the highest one-cycle mean by +12, -1 and +18 mV.
 
-![Start-up and regulation of the channel at tt](doc/channel_tt.png)
+### Waveforms at tt
 
-The plot shows the `channel` run at tt of the CI run above, drawn with `python3 -m pegtrim.plot RUN_FOLDER doc/channel_tt.png` (`make plots` draws the last `make channel` run). Calibration runs from 0.5 to 6.5 us and `en` rises at 9.5 us. `vout` then overshoots to 4.3 V at about 11 us, with the one-cycle mean of `sense` above 1 V, because the sink carries more than its programmed current while `sense` rises out of the start-up (design notes), and the one-cycle means are back in the 0.30 to 0.55 V band from about 12.5 us on.
+`make plots` runs the `channel`, `step` and `calibration` benches at tt into `build/plots/` and draws the three plots below with `python3 -m pegtrim.plot`. The plots shown come from such a run on the design of commit 29e9e35, with the drawn blocks extracted. If you already have a run of the three benches, `make plots PLOT_RUN=FOLDER` draws it without simulating again.
+
+![Start-up and regulation of the channel at tt](doc/startup_tt.png)
+
+The `channel` bench starts cold with 95 uA into 30 kOhm. Power-good rises at 0.51 us, calibration ends with `done` at 6.50 us and `en` rises at 9.51 us. `vout` then overshoots to 4.35 V at 10.9 us and the one-cycle mean of `sense` peaks at 1.06 V, because the sink carries more than its programmed current while `sense` rises out of the start-up (design notes). Every one-cycle mean stays in the 0.30 to 0.55 V band from 12.1 us on, and `vout` settles at 3.21 V with `sense` at 0.366 V.
+
+![Load step at tt](doc/step_tt.png)
+
+The `step` bench runs 50 uA into 30 kOhm, turns the sink off for the 1 us gap from 17.51 us, switches the load to 70 kOhm in the middle of the gap and turns the sink on again. While the sink is off, `sense` follows `vout` off the scale. After the gap the one-cycle means of `sense` fall to 0.08 V, overshoot to 0.67 V while `vout` rises from 1.84 V to 4.55 V, and stay in the band from 2.51 us after the gap on (`recover_us`). `vout` settles at 3.93 V.
+
+![Calibration at tt](doc/calibration_tt.png)
+
+The `calibration` bench ramps `sense` through `vref` at 10 mV/us at the reset code 16, holds it at `vref` while `trim_cal` searches, and ramps it again at the trimmed code. The top plot marks where `demand` trips on each ramp, +0.4 and -2.5 mV at the reset code and -2.8 and -5.7 mV at the trimmed code. The lower plots show the search from power-good at 18.51 us: the code after each rising clock edge (16, 8, 12, 14, 15), `demand`, and `done` at 24.50 us, 5.99 us after power-good.
 
 The review runs (`make pads`, `make range`, `make power-up`, `make crossings`, `make mismatch`) and their results are in the design review in `doc/`. In short, on the drawn core of commit 80f2b98: the highest one-cycle mean stays at 0.368 V or below, at least 0.13 V under 0.50 V, with up to 10 pF on `sense` (the largest pad run), and the band and the load current hold with the pads over the operating range that the input peak allows. `vmax` peaks at 5.31 V at fast_hot and stays below the input peak. Every 5 V device stays within 5.5 V in a cold start at fast_hot, and four 1.8 V devices of the sink read 5 mV over 1.98 V for about 1 ns when it turns on. The forward bias of the switch's source junction still reaches 0.91 to 1.07 V in the first input cycle and 0.61 to 0.84 V later, against 0.4 V, and the window turns on in up to 3.42 ns at slow and 85 C against the plan's 3 ns, with the net charge still above its budget.
 
@@ -132,7 +144,7 @@ The areas are the `area_um2` figures of the `analog` configurations. `output_cap
 
 ![The drawn core](doc/core.png)
 
-`python3 layout/plot_core.py doc/core.png` draws the plot above from the GDS files (`make plots` runs it after `make layout`).
+`python3 layout/plot_core.py doc/core.png` draws the plot above from the GDS files, and `make plots` runs it after `make layout`.
 
 ## Running it
 
@@ -156,6 +168,7 @@ Run the tests (pytest on the measurements, then `signoff run` on each configurat
 | `make power-up` | a cold start at each corner, with the peak of `vmax`, the forward bias of the switch's junctions and the worst voltage across each class of device (`pegtrim/stress.py`) |
 | `make crossings` | each block's shortest bench at the crossings of the corners |
 | `make mismatch` | the window path with 10 samples at slow_cold, and the sink's full scale with 20 samples at every corner |
+| `make plots` | the `channel`, `step` and `calibration` benches at tt into `build/plots/`, and the plots in `doc/` |
 
 ## Documents
 

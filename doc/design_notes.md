@@ -101,6 +101,10 @@ Before attempt 7, the level shifter's pull-down of `lsb` in the drawn driver at 
 
 **Decisions one clock early.** Some calibration runs took their next decision one rising edge early when `demand` changed a few ns after a rising clock edge, and `done_us` read 5.49 us at slow_cold where 5.99 us was expected. The clock's analog-to-digital bridge had separate low and high thresholds (0.8 and 1.0 V), so a slow edge could pass through the unknown state, and Verilog counts 0 to X and X to 1 as two rising edges. Both thresholds are now at `vdd`/2, and `done_us` then read 5.99 us at all three corners (`calibration`, run full2 and the review runs).
 
+**Unknown outputs counted on known values.** On its first run the logic testbench counted every clock edge as an unknown output, and its comparator model stayed unknown, so every search failed. In Icarus 13, `$isunknown` of a concatenation of variables returned 1 even when every bit was known. The testbench now reduces the outputs with `^` and compares the result with `1'bx` (`===`), and the comparator model checks its inputs the same way.
+
+**Platform cell layouts in the routed GDS.** Magic's DRC of the first routed `trim_cal` found 18 licon.8a errors, two in each of the nine `sky130_fd_sc_hd__clkdlybuf4s15_1` port buffers. The stock flow streams out from the platform's own copy of the cell layouts, which differs from the PDK's in 11 cells, and its `clkdlybuf4s15_1` has poly and contacts 10 nm off and fails the rule on its own. The flow now takes `GDS_FILES` from the PDK's `sky130_fd_sc_hd.gds`, and Magic DRC, KLayout DRC and netgen LVS of the routed block were then clean (checked once by hand, outside CI).
+
 ## Sink DAC
 
 **Compliance at 0.25 V.** The first sink mirrored `nbias` straight into L 2 um segments at an overdrive of about 0.44 V, so at the regulated headroom they were in triode: 94.9 uA at 1 V, 86.3 uA at 0.35 V and 76.7 uA at 0.25 V at tt (`sink` bench), and 47.2 uA in the load of the channel for a programmed 51.0 uA. The sink is now a set of nfet_01v8 triode segments (W 0.42 um, L 9 um a unit) on a shared `foot`, held at a 0.1 V reference by an amplifier that drives an nfet_01v8 cascode, behind a thick-oxide pass device whose gate is the enable. The reference is one segment unit with its gate on `vdd`, fed with a 1.05 uA copy of the bias, so each segment draws its share of that current whatever `sense` does above about 0.2 V. Compliance (0.25 V against 1 V, worse of codes 0 and 31) is now 0.065, 0.107 and 0.044 % at tt, slow_cold and fast_hot, and full scale at 0.30 V is 95.04, 94.26 and 96.03 uA. On the way:
