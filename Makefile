@@ -58,7 +58,7 @@ test:
 check: test signoff
 
 # main job: the channel bench at tt
-channel: rtl
+channel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # every configuration in signoff/
@@ -74,7 +74,7 @@ clean:
 # review runs outside the sign-off, into build/review/; a missed row or a
 # failed run is printed and the next run goes on
 REVIEW := benches/review.toml
-review: rtl
+review: rtl layout
 	mkdir -p build/review
 	-$(SIGNOFF) sim $(REVIEW) loop_delay --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr6 | tee build/review/dr6.log
 	-$(SIGNOFF) sim $(REVIEW) power_path --corner tt,slow_cold,fast_hot --samples 0 --out build/review/dr4 | tee build/review/dr4.log
@@ -87,14 +87,14 @@ review: rtl
 	-$(SIGNOFF) sim $(REVIEW) power_path --corner tt,slow_cold,fast_hot --samples 0 --at vout_hold=1.25 -j 3 --out build/review/dr13 | tee build/review/dr13.log
 
 # pad on sense at 1, 2, 5 and 10 pF, highest one-cycle mean of each
-pads: rtl
+pads: rtl layout
 	mkdir -p build/review
 	-$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=95u --at rload=30k -j 6 --out build/review/pads_95u_30k | tee build/review/pads_95u_30k.log
 	-$(SIGNOFF) sim $(CONFIG) channel --corner tt,fast_hot --samples 0 --at cpad_sense=1p,2p,5p,10p --at iload=50u --at rload=70k -j 6 --out build/review/pads_50u_70k | tee build/review/pads_50u_70k.log
 
 # operating range: band, output efficiency and load current at four load points
 RANGE_POINTS := 30u:30k 30u:70k 95u:30k 60u:70k
-range: rtl
+range: rtl layout
 	mkdir -p build/review
 	for point in $(RANGE_POINTS); do \
 	  current=$${point%:*}; load=$${point#*:}; \
@@ -103,14 +103,14 @@ range: rtl
 	done
 
 # cold start at every corner: vmax, junction bias and device voltages
-power-up: rtl
+power-up: rtl layout
 	mkdir -p build/review
 	-$(SIGNOFF) sim $(REVIEW) power_up --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/power_up | tee build/review/power_up.log
 
 # crossings of the corners, each block's shortest bench once (the input peak
 # bears only on the power path)
 CROSSING_BENCHES := power_path comparator calibration sink
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/review
 	-$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner slow_cold --at temp=85 --samples 0 -j 8 --out build/review/cross_slow_hot | tee build/review/cross_slow_hot.log
 	-$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.62 --samples 0 -j 8 --out build/review/cross_fast_low_vdd | tee build/review/cross_fast_low_vdd.log
@@ -119,22 +119,22 @@ crossings: rtl
 	-$(SIGNOFF) sim $(REVIEW) $(CROSSING_BENCHES) --corner tt_rc_high,tt_rc_low --samples 0 -j 8 --out build/review/cross_tt_rc | tee build/review/cross_tt_rc.log
 
 # mismatch beside the calibration rows: window path and sink full scale
-mismatch: rtl
+mismatch: rtl layout
 	mkdir -p build/review
 	-$(SIGNOFF) sim $(REVIEW) power_path --corner slow_cold --samples 10 -j 8 --out build/review/mismatch_power_path | tee build/review/mismatch_power_path.log
 	-$(SIGNOFF) sim $(CONFIG) sink --corner tt,slow_cold,fast_hot --samples 20 -j 8 --out build/review/mismatch_sink | tee build/review/mismatch_sink.log
 
 # input-referred noise of the headroom comparator from .noise, an estimate
-noise:
+noise: layout
 	mkdir -p build/review
 	-$(SIGNOFF) sim $(REVIEW) comparator_noise --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/noise | tee build/review/noise.log
 
 # long records on the model: pulse trains, and the efficiency sweep with its CSV and plot
-trains: rtl model
+trains: rtl model layout
 	mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW) trains --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/trains | tee build/review/trains.log
 
-sweep: rtl model
+sweep: rtl model layout
 	mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW) sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/review/sweep | tee build/review/sweep.log
 	$(PYTHON) -m pegtrim.sweep report build/review/sweep doc/efficiency_sweep.png | tee build/review/sweep_report.log

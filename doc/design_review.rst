@@ -16,12 +16,12 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - high
      - With both synchroniser flops on the rising edge a bit takes 3 cycles, and with ``pgood`` 10 ns after an edge ``done`` rises 8.5 to 9.0 us after ``pgood``, past the 8 us limit.
      - ``cmp`` is sampled on the falling edge and again on the rising edge, so a bit takes 2 cycles and ``done`` comes within 13 rising edges.
-     - ``logic_cosim`` at tt with ``pgood`` 0, 10 ns, 0.25 us and 0.49 us after an edge: ``done_us`` 5.50, 5.99, 5.75 and 5.51. ``calibration`` with ``pgood`` 10 ns after an edge: 5.99 us at tt, slow_cold and fast_hot. Passed.
+     - ``logic_cosim`` at tt with ``pgood`` 0, 10 ns, 0.25 us and 0.49 us after an edge: ``done_us`` 5.50, 5.99, 5.75 and 5.51. ``calibration`` with ``pgood`` 10 ns after an edge: 5.99 us at tt, slow_cold and fast_hot. Passed. The ``logic`` bench (``benches/trim_cal_tb.sv`` in Icarus against a behavioural hysteretic comparator) starts a search with ``pgood`` at every 10 ns phase of the 500 ns clock, 1000 searches, and the latest ``done`` comes at the 12th rising edge after ``pgood``, against 13 (row ``logic_bench``, 0 failures). Passed.
    * - DR-2
      - high
      - While the trial centre lies within h/2 of the reference the comparator keeps its last output, so a search with 8 mV of hysteresis ends up to LSB + h (12.8 mV at 85 C) from the reference.
      - Hysteresis of 2 to 4 mV at every corner, and a budget of LSB(85 C) + h + DAC error of at most 11 mV.
-     - ``calibration`` prints ``hysteresis_mv`` beside ``residual_mv``. Nominal devices: 3.25 and 2.83 mV (tt), 4.13 and 3.70 mV (slow_cold, -20 C), 3.10 and 3.28 mV (fast_hot). The 20-sample rows at slow_cold (run full2): residual 1.7 to 6.2 mV, against 12 mV, with hysteresis 3.9 to 4.5 mV at -20 C and 3.1 to 3.4 mV at 85 C. The ``comparator`` bench reads 2.6 mV (-20 C) and 2.0 mV (85 C) for the same design. The residual passed. The hysteresis is above 4 mV at -20 C in the ``calibration`` bench, and the two benches disagree (see the design notes). Later: the disagreement came from the ramp rate (50 against 1 mV/us). With the ``calibration`` bench at 10 mV/us and the hysteresis source at L 7 um, the schematic reads 2.21 to 2.90 mV (``comparator``) and 2.52 to 3.41 mV (``calibration``) at tt, slow_cold (-20 C and 85 C) and fast_hot. Drawn, the ``comparator`` bench reads 2.14 mV at tt and 1.12 to 1.56 mV at tt with low and high passives (CROSS in the second review, and the design notes). Residual 1.7 to 6.5 mV over 40 samples (CI run of commit 869a668). The low drawn readings came from the ``comparator`` bench, which read ``vref`` at the instant of the trip, when the output edge kicks it through the pass device by up to 1.3 mV. It now reads ``vref`` 200 ns before each trip. Drawn, with the lead capacitors of N-3 (commit 80f2b98): 2.61, 3.06 and 2.50 mV at tt, slow_cold and fast_hot, and 2.61 and 2.62 mV at tt with low and high passives. Residual at most 6.68 mV over 40 samples (CI run of commit 80f2b98). Passed.
+     - ``calibration`` prints ``hysteresis_mv`` beside ``residual_mv``. Nominal devices: 3.25 and 2.83 mV (tt), 4.13 and 3.70 mV (slow_cold, -20 C), 3.10 and 3.28 mV (fast_hot). The 20-sample rows at slow_cold (run full2): residual 1.7 to 6.2 mV, against 12 mV, with hysteresis 3.9 to 4.5 mV at -20 C and 3.1 to 3.4 mV at 85 C. The ``comparator`` bench reads 2.6 mV (-20 C) and 2.0 mV (85 C) for the same design. The residual passed. The hysteresis is above 4 mV at -20 C in the ``calibration`` bench, and the two benches disagree (see the design notes). Later: the disagreement came from the ramp rate (50 against 1 mV/us). With the ``calibration`` bench at 10 mV/us and the hysteresis source at L 7 um, the schematic reads 2.21 to 2.90 mV (``comparator``) and 2.52 to 3.41 mV (``calibration``) at tt, slow_cold (-20 C and 85 C) and fast_hot. Drawn, the ``comparator`` bench reads 2.14 mV at tt and 1.12 to 1.56 mV at tt with low and high passives (CROSS in the second review, and the design notes). Residual 1.7 to 6.5 mV over 40 samples (CI run of commit 869a668). The low drawn readings came from the ``comparator`` bench, which read ``vref`` at the instant of the trip, when the output edge kicks it through the pass device by up to 1.3 mV. It now reads ``vref`` 200 ns before each trip. Drawn, with the lead capacitors of N-3 (commit 80f2b98): 2.61, 3.06 and 2.50 mV at tt, slow_cold and fast_hot, and 2.61 and 2.62 mV at tt with low and high passives. Residual at most 6.68 mV over 40 samples (CI run of commit 80f2b98). Passed. The ``logic`` bench sweeps the comparator's offset over ±60 mV in 0.1 mV steps from both starting states, with hysteresis of 2 and 4 mV and a step of 4.0 and 4.8 mV (9608 searches). The worst residual equals LSB + h in each of the eight sweeps and none exceeds it (row ``logic_bench``, 0 failures). Passed.
    * - DR-3
      - medium
      - Moving one unit of a steered DAC changes the difference by 2·I_unit, so a unit of 4 mV·gm gives 8 mV steps.
@@ -51,12 +51,12 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - low
      - A ``pgood`` dip during a 95 uA pulse holds the switch off while the sink keeps drawing, and ``vout`` decays to 0.06 V during the recalibration.
      - The sink runs only while ``stim`` and ``done`` are both high.
-     - ``review_channel`` at tt with a 1 us ``pgood`` dip during ``stim``: at most 0.04 uA in the load while ``cal`` is high. Passed.
+     - ``review_channel`` at tt with a 1 us ``pgood`` dip during ``stim``: at most 0.04 uA in the load while ``cal`` is high. Passed. The ``logic`` bench drops ``pgood`` for 30 ns or 1 us at three phases after each of the rising edges 1 to 13 of a search, 312 searches, and every search ends within LSB + h of the reference with ``done`` by the 12th rising edge after the dip (row ``logic_bench``, 0 failures). Passed.
    * - DR-9
      - low
      - The plan counted 40 calibration and 20 sink runs at each corner.
      - The plan now counts 12 channel-length runs, 43 calibration runs and 20 sink runs.
-     - One ``channel`` run at tt took 7.0 CPU-minutes (7.8 minutes with the held ``vmax``). A whole ``signoff run`` took 105 CPU-minutes and 13.5 minutes on 8 cores (run full2). The CI run prints its own duration. Passed.
+     - One ``channel`` run at tt took 7.0 CPU-minutes (7.8 minutes with the held ``vmax``). A whole ``signoff run`` took 105 CPU-minutes and 13.5 minutes on 8 cores (run full2). The CI run prints its own duration: 1411 s for commit 80f2b98. The ``model``, ``logic`` and ``flow`` benches add one transistor channel of efficiency length, the model's block runs and the flow (about 3 minutes). On the machine of 2026-12-21 (8 cores at 2.0 GHz) eight parallel channel runs take 19 to more than 25 minutes each, against about 8 before, so the CI run there takes well over 30 minutes (design notes, "Run time"). Passed on the earlier machine, open on the slower one.
    * - Start-up
      - (added)
      - With the control supply absent and the input running, the level shifter's latch must settle with the switch gate at ``vmax``.
@@ -101,7 +101,7 @@ After the first whole channel, its netlists and runs that changed only the load 
      - low
      - At 60 uA into 50 kOhm the crossing comparator's 60 uA sink ran for 27 % of the period, and the input overhead was 22 uA against 15 uA.
      - The crossing comparator sinks 1.25 uA until a peak latch arms a 30 uA sink, and the driver's current limit runs from a least-width replica.
-     - ``efficiency`` at 60 uA into 50 kOhm prints ``overhead_ua``, the input current that reaches neither the load nor the output capacitor's stored charge, judged by the row ``input_overhead`` (at most 15 uA). After four attempts (design notes, a 1.25 uA reference and a 30 uA strong sink in the crossing comparator, a least-width replica in the driver): 28.0, 23.9 and 32.3 uA at tt, slow_cold and fast_hot, total efficiency 38.9, 45.2 and 33.1 % (CI run of commit 80f2b98). At tt the crossing comparator draws about 18 uA of its own from ``vin``, the driver 2.4 uA from ``vin`` and 4.7 uA from ``vmax``. Failed, pending.
+     - ``efficiency`` at 60 uA into 50 kOhm prints ``overhead_ua``, the input current that reaches neither the load nor the output capacitor's stored charge, judged by the row ``input_overhead`` (at most 15 uA). After four attempts (design notes, a 1.25 uA reference and a 30 uA strong sink in the crossing comparator, a least-width replica in the driver): 28.0, 23.9 and 32.3 uA at tt, slow_cold and fast_hot, total efficiency 38.9, 45.2 and 33.1 % (CI run of commit 80f2b98). At tt the crossing comparator draws about 18 uA of its own from ``vin``, the driver 2.4 uA from ``vin`` and 4.7 uA from ``vmax``. Failed, pending. Attempts 5 to 9 (design notes: a half front end, a regenerative turn-off, a separate trigger device, smaller side currents, a longer keeper in the driver) were run on the schematic, where the row reads 30.3, 24.1 and 34.8 uA. Each cost the window turn-off or turn-on at slow_cold, or saved less than the row resolves, and none was kept. In an idle cycle at tt the strong sink takes 6.4 of the crossing comparator's 15.8 uA.
    * - DR-15
      - high
      - The sink's segments were in triode at the regulated headroom: 86.3 uA at 0.35 V and 76.7 uA at 0.25 V for 95 uA.

@@ -106,7 +106,7 @@ def report(folder, png):
     print("wrote", merged)
 
     # lowest output efficiency inside the band, by corner
-    for corner in sorted({row["corner"] for row in rows}):
+    for corner in corner_order(rows):
         inside = [row for row in rows if row["corner"] == corner and row["in_band"] == "1"]
         lowest = min(inside, key=lambda row: float(row["output_pct"]))
         print(f"{corner}: {len(inside)} of {sum(row['corner'] == corner for row in rows)} points keep the band, "
@@ -130,6 +130,13 @@ def report(folder, png):
     draw(rows, png)
 
 
+def corner_order(rows):
+    """The corners of the rows, tt first, then slow_cold and fast_hot, then any other by name."""
+    order = ["tt", "slow_cold", "fast_hot"]
+    names = {row["corner"] for row in rows}
+    return [name for name in order if name in names] + sorted(names - set(order))
+
+
 def draw(rows, png):
     """Output and total efficiency against load current, one column a corner, points that
     keep the band only."""
@@ -137,9 +144,7 @@ def draw(rows, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    order = ["tt", "slow_cold", "fast_hot"]
-    corners = sorted({row["corner"] for row in rows}, key=lambda name: (name not in order, order.index(name)
-                                                                          if name in order else name))
+    corners = corner_order(rows)
     figure, axes = plt.subplots(2, len(corners), figsize=(6.4, 4.0), dpi=100, sharex=True, sharey="row",
                                 squeeze=False)
     for column, corner in enumerate(corners):

@@ -37,7 +37,8 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 | `sink_dac` | `cells/sink_dac.sp` | 5-bit stimulation sink, 30 uA + code·65/31 uA, triode segments on a foot regulated at 0.1 V behind a 5 V pass device, and the `iref` reference diode (`nbias`) | schematic |
 | `output_cap` | `cells/output_cap.sp` | 100 pF MIM output capacitor | schematic |
 | `pegtrim_channel` | `cells/pegtrim_channel.sp` | Channel top, with the kit standard cells between the logic and the analog blocks | netlist |
-| `trim_cal` | `rtl/trim_cal.sv` | Calibration logic, co-simulated in ngspice through d_cosim with Icarus | SystemVerilog |
+| `trim_cal` | `rtl/trim_cal.sv` | Calibration logic, co-simulated in ngspice through d_cosim with Icarus, and taken through the stock OpenROAD flow on sky130hd (`flow/run.sh`) | SystemVerilog |
+| `pegtrim_channel_model` | `model/pegtrim_channel.va` | Verilog-A model of the whole channel, compiled by OpenVAF, with the pins of `pegtrim_channel` (`doc/model.md`) | model |
 
 ## Ports of `pegtrim_channel`
 
@@ -56,7 +57,7 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 
 ## Results
 
-The figures below come from the sign-off table of the CI run of commit 80f2b98 (`bash .ci/run` in a fresh clone with an empty HOME, 1411 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim.
+The figures below come from the sign-off table of the CI run of commit 80f2b98 (`bash .ci/run` in a fresh clone with an empty HOME, 1411 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim. The rows of the model, the logic and the flow come from the CI run of commit f284835, on the same circuits. That run shared the machine with the pulse trains, and its three `step` runs and its tt and fast_hot runs of `channel` and of `efficiency` at 95 uA into 30 kOhm stopped at their 25-minute time-out (design notes, "Run time"). Every figure that it did produce equals the one below to the digits given.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -80,9 +81,12 @@ The figures below come from the sign-off table of the CI run of commit 80f2b98 (
 | input_overhead (own row), input current that reaches neither the load nor the output, 60 uA into 50 kOhm | at most 15 uA | 28.0 uA | 23.9 uA | 32.3 uA | pending |
 | junction_forward_bias (own row), highest `vin` - `vmax` over a cold start of the power path | at most 0.4 V | 1.005 V | 1.072 V | 0.912 V | pending |
 | output_junction_bias (own row), highest `vout` - `vmax` over the same run | at most 0.4 V | 0.124 V | 0.079 V | 0.169 V | met |
-| model_agreement | at most 3 points | not built | | | pending |
-| logic_bench, logic_reset | 0 | not built | | | pending |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
+| model_agreement, model against transistors in output efficiency, 60 uA into 50 kOhm | at most 3 points | 0.30 points | | | met |
+| logic_bench, searches that end beyond LSB + h or later than 13 rising edges | 0 | 0 of 10,920 | | | met, no corners |
+| logic_reset, X or Z on an output from reset to `done` | 0 | 0 | | | met, no corners |
+| flow_routing, routing violations of `trim_cal` | 0 | 0 | | | met, no corners |
+| flow_setup_slack, worst of the slow and fast corners with 5 % derate | at least 0 ns | 149.06 ns | | | met, no corners |
+| flow_hold_slack, the same | at least 0 ns | 0.157 ns | | | met, no corners |
 
 Total efficiency misses its stretch limit at tt and fast_hot because of the input overhead, which the plan budgets at 15 uA. The two junction rows come from the `power_path_start` bench (switch, driver and crossing comparator drawn, a cold start into 100 pF, 2 pF and 30 kOhm). In the first input cycle of a cold start `vmax` starts at 0 V and no device conducts until `vin` is a PMOS threshold above it. The design notes record the attempts at both pending rows.
 
@@ -109,6 +113,10 @@ Drawing the core changes the loop as follows (same design as commit 80f2b98, `si
 
 Drawing adds 0.75 to 0.89 ns to the loop and moves the highest one-cycle mean by +12, -1 and +18 mV.
 
+### Release
+
+The release bar of `signoff` needs nothing open. Two rows of the project's own stay open in `signoff/pending`, `input_overhead` and `junction_forward_bias`, and neither is marked out of reach, because each still has a design idea that has not been tried (design notes), so the channel cannot be released yet and `signoff run` ends in SIGNOFF OPEN. `signoff run signoff/pegtrim.toml --release` was started on 2026-12-21 on the design of commit f284835 and stopped after 26 minutes, once the 25-minute time-out had stopped its `channel` runs at tt and fast_hot and its three `step` runs (design notes, "Run time"). It gave no verdict.
+
 ### Waveforms at tt
 
 `make plots` runs the `channel`, `step` and `calibration` benches at tt into `build/plots/` and draws the three plots below with `python3 -m pegtrim.plot`. The plots shown come from such a run on the design of commit 29e9e35, with the drawn blocks extracted. If you already have a run of the three benches, `make plots PLOT_RUN=FOLDER` draws it without simulating again.
@@ -126,6 +134,36 @@ The `step` bench runs 50 uA into 30 kOhm, turns the sink off for the 1 us gap fr
 The `calibration` bench ramps `sense` through `vref` at 10 mV/us at the reset code 16, holds it at `vref` while `trim_cal` searches, and ramps it again at the trimmed code. The top plot marks where `demand` trips on each ramp, +0.4 and -2.5 mV at the reset code and -2.8 and -5.7 mV at the trimmed code. The lower plots show the search from power-good at 18.51 us: the code after each rising clock edge (16, 8, 12, 14, 15), `demand`, and `done` at 24.50 us, 5.99 us after power-good.
 
 The review runs (`make pads`, `make range`, `make power-up`, `make crossings`, `make mismatch`) and their results are in the design review in `doc/`. In short, on the drawn core of commit 80f2b98: the highest one-cycle mean stays at 0.368 V or below, at least 0.13 V under 0.50 V, with up to 10 pF on `sense` (the largest pad run), and the band and the load current hold with the pads over the operating range that the input peak allows. `vmax` peaks at 5.31 V at fast_hot and stays below the input peak. Every 5 V device stays within 5.5 V in a cold start at fast_hot, and four 1.8 V devices of the sink read 5 mV over 1.98 V for about 1 ns when it turns on. The forward bias of the switch's source junction still reaches 0.91 to 1.07 V in the first input cycle and 0.61 to 0.84 V later, against 0.4 V, and the window turns on in up to 3.42 ns at slow and 85 C against the plan's 3 ns, with the net charge still above its budget.
+
+### Model, logic and flow
+
+The `model` bench extracts the model's parameters from the block benches at the corner it runs, on the same netlists that the rows judge, then runs the model and the transistor channel at 60 uA into 50 kOhm (`doc/model.md`). At tt it read 89.36 % output efficiency on the model and 89.06 % on the transistors, so `efficiency_error_pts` is 0.30 against 3 (row `model_agreement`, CI run of commit f284835). The `model` bench runs at tt only, the corner that the specification names for this row. At the other corners the model was set against the transistors at the sweep points below.
+
+The `logic` bench (`benches/logic.sh`) runs `benches/trim_cal_tb.sv` in Icarus around a behavioural hysteretic comparator with a 30 ns delay. It sweeps the comparator's offset over ±60 mV in 0.1 mV steps from both starting states, with hysteresis of 2 and 4 mV and a step of 4.0 and 4.8 mV, raises `pgood` at every 10 ns phase of the clock, and drops `pgood` at three phases after each rising edge of a search. Of 10,920 searches none ended more than LSB + h from the reference (the worst equals LSB + h in each offset sweep) or raised `done` later than the 13th rising edge after `pgood` (the latest came at the 12th), and no output was X or Z at any edge from reset to `done` (`failures` 0 and `unknown_outputs` 0, rows `logic_bench` and `logic_reset`).
+
+`flow/run.sh` takes `rtl/trim_cal.sv` through the stock OpenROAD flow on sky130hd with the kit's slow and fast corners and a 5 % derate, and reads the timing at both. The routed block has 115 instances (16 flip-flops) on a 50.4 x 50.4 um die, no routing violations, 149.06 ns of setup slack against the 500 ns clock and 0.157 ns of hold slack, both at the fast corner on the reset synchroniser (rows `flow_routing`, `flow_setup_slack` and `flow_hold_slack`, CI run of commit f284835). Magic DRC, KLayout DRC and netgen LVS of the routed GDS were clean once by hand, outside CI, and its gate-level netlist was not simulated.
+
+### Long records on the model
+
+`make trains` runs nine 100 us pulses with 1 us gaps on the model at each corner, each corner with the parameters extracted from its own block benches, and prints the recovery (from the end of the gap until every one-cycle mean of `sense` stays in 0.30 to 0.55 V), the band after it and the load current of each pulse (run of 2026-12-21):
+
+| Pulse | Load, after the gap | Recovery (us), tt / slow_cold / fast_hot | Band after recovery (V), tt / slow_cold / fast_hot | Load current from programmed (%), tt / slow_cold / fast_hot |
+|---|---|---|---|---|
+| 1 | 50 uA into 30 kOhm from enable | 0.37 / 0.30 / 0.37 | 0.353 to 0.407 / 0.305 to 0.419 / 0.352 to 0.403 | 0.17 / 0.56 / 1.13 |
+| 2 | 50 uA into 70 kOhm after 50 uA into 30 kOhm | 0.70 / 0.92 / 0.70 | 0.318 to 0.389 / 0.322 to 0.380 / 0.310 to 0.385 | 0.17 / 0.56 / 1.13 |
+| 3 | 50 uA into 30 kOhm after 50 uA into 70 kOhm | 3.76 / 4.20 / 3.39 | 0.349 to 0.530 / 0.346 to 0.538 / 0.347 to 0.513 | 0.10 / 0.64 / 1.06 |
+| 4 | 30 uA into 70 kOhm after 50 uA into 30 kOhm | 0.62 / 0.54 / 0.62 | 0.346 to 0.400 / 0.300 to 0.408 / 0.350 to 0.388 | 0.35 / 0.24 / 1.20 |
+| 5 | 95 uA into 30 kOhm after 30 uA into 70 kOhm | 0.43 / 0.43 / 0.50 | 0.309 to 0.377 / 0.334 to 0.385 / 0.357 to 0.369 | 0.05 / 0.78 / 1.08 |
+| 6 | 60 uA into 50 kOhm after 95 uA into 30 kOhm | 0.68 / 0.68 / 0.61 | 0.340 to 0.368 / 0.345 to 0.367 / 0.301 to 0.373 | 0.13 / 0.63 / 1.11 |
+| 7 | 30 uA into 30 kOhm after 60 uA into 50 kOhm | 6.25 / 7.20 / 5.66 | 0.341 to 0.539 / 0.343 to 0.533 / 0.339 to 0.548 | 0.22 / 0.37 / 1.07 |
+| 8 | 60 uA into 70 kOhm after 30 uA into 30 kOhm | 1.48 / never / 0.89 | 0.309 to 0.362 / 0.016 to 0.383 / 0.315 to 0.376 | 0.14 / 2.78 / 1.12 |
+| 9 | 95 uA into 30 kOhm after 60 uA into 70 kOhm | 1.22 / 1.00 / 1.15 | 0.317 to 0.540 / 0.319 to 0.516 / 0.328 to 0.474 | 0.04 / 0.79 / 1.08 |
+
+Where a pulse never reached the band, its band and load current are taken over the whole pulse.
+
+The slowest recoveries come where the new load needs a lower `vout`: the loop cannot pull `vout` down, so the load current alone discharges the 102 pF on `vout`. From 60 uA into 50 kOhm to 30 uA into 30 kOhm `vout` must fall by about 1.9 V before `sense` is back below 0.55 V, which takes about 6.5 us at 30 uA, and the pulse took 5.66 to 7.20 us. At slow_cold, pulse 8 (60 uA into 70 kOhm) never reached the band: it needs `vout` at 4.55 V from a 4.5 V input peak, outside the operating range (datasheet, "Operating range"). Nothing in the specification bounds the recovery of these steps. Its one row on recovery, 50 uA from 30 to 70 kOhm, is met on the transistors in 2.07 to 2.66 us. The model takes 0.70 to 0.92 us for the same step (pulse 2), because its sink has no turn-on transient (`doc/model.md`).
+
+`make sweep` (run of 2026-12-21) runs the model over 30, 45, 60, 75 and 95 uA into 30, 40, 50, 60 and 70 kOhm at each corner, each corner with its own extracted parameters, writes `build/review/sweep/sweep.csv` and draws `doc/efficiency_sweep.png`. The points that kept the band and the load current were 20, 18 and 21 of 25 at tt, slow_cold and fast_hot, and the lowest output efficiency among them was 71.39, 71.13 and 71.60 %, at 30 uA into 30 kOhm, where the load has only 0.9 V across it. The points lost were those where the input peak lies 0.4 V or less above I·R + 0.35 V (datasheet, "Operating range"). Where the same point was also run on transistors, the report prints the difference in output efficiency. At 30 uA into 30 kOhm (the first point of `make range`, drawn core, run of 2026-12-21) the model reads +0.04, +0.19 and -0.02 points from the transistors at tt, slow_cold and fast_hot (71.39 against 71.35 %, 71.13 against 70.94 %, 71.60 against 71.62 %), and at 95 uA into 30 kOhm at slow_cold -0.04 points (88.70 against 88.74 %, `channel` bench at slow_cold, run of 2026-12-21). At 95 uA into 30 kOhm the model reads 88.76, 88.70 and 88.85 % against 88.6, 88.7 and 88.8 % in the `output_efficiency_95u_30k` row of the CI run of commit 80f2b98. The other points of `make range` (30 uA into 70 kOhm and 60 uA into 70 kOhm) were not run again on this day, so the report did not compare them. In the sweep of 2026-12-20, against the operating-range runs of commit 80f2b98, the model was within 0.25 points of the transistors at both points and every corner, except 60 uA into 70 kOhm at slow_cold (+0.93 points), where both lose the band.
 
 ## Layout
 
@@ -148,7 +186,7 @@ The areas are the `area_um2` figures of the `analog` configurations. `output_cap
 
 ## Running it
 
-The kit, ngspice 45, Icarus Verilog, Magic, netgen, KLayout, the Python packages gdstk and numpy, and the sign-off command `signoff` must be installed (`signoff` is a tool that the project needs, not part of it). Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending`.
+The kit, ngspice 45, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, OpenROAD with its stock flow at `$FLOW_HOME` and Yosys, the Python packages gdstk and numpy (matplotlib for the plots), and the sign-off command `signoff` must be installed (`signoff` is a tool that the project needs, not part of it). Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending`.
 
 Run the main job, the `channel` bench at tt, which prints its figures:
 
@@ -169,7 +207,15 @@ Run the tests (pytest on the measurements, then `signoff run` on each configurat
 | `make crossings` | each block's shortest bench at the crossings of the corners |
 | `make mismatch` | the window path with 10 samples at slow_cold, and the sink's full scale with 20 samples at every corner |
 | `make plots` | the `channel`, `step` and `calibration` benches at tt into `build/plots/`, and the plots in `doc/` |
+| `make noise` | the headroom comparator's input-referred noise from `.noise` at every corner, an estimate |
+| `make trains` | trains of 100 us pulses with 1 us gaps on the model at every corner, with the recovery, band and load current of each pulse |
+| `make sweep` | output and total efficiency on the model over 30 to 95 uA and 30 to 70 kOhm at every corner, into `build/review/sweep/sweep.csv` and `doc/efficiency_sweep.png` |
+| `make model-efficiency` | the model's efficiency deck at tt with its default parameters |
+| `make model-comparator` | the comparator's delay against the ramp rate, on the transistors and on the model |
+| `make flow` | `trim_cal` through the OpenROAD flow into `build/flow/` |
+
+`make model` compiles the model into `build/model/pegtrim_channel.osdi`, and `make all` builds it with the logic, the device tables and the layout.
 
 ## Documents
 
-The design review in `doc/` keeps each finding of the review of the plan with the run that covers it, and the design notes beside it keep the failures met during design, with their causes and fixes. The pending list in `signoff/` names every row that is not met yet and every part that is not built yet.
+The datasheet, `doc/datasheet.md`, is the user guide of the channel: pins, operating conditions, electrical characteristics over the corners, curves, areas, noise and what was not verified. `doc/model.md` describes the model and its parameters. The design review in `doc/` keeps each finding of the review of the plan with the run that covers it, and the design notes beside it keep the failures met during design, with their causes and fixes. The pending list in `signoff/` names every row that is not met yet and every part that is not built yet.

@@ -21,8 +21,29 @@ The held `vmax` changes the plan. The bulk switches need a bias and ground, so t
 2. A second detector that armed the strong sink only once `vin` fell back from `vmax` saved 2.7 uA on the schematic, but the drawn block then turned the window off after 8.5 to 8.8 ns at slow_cold. The detector followed `vin` down and was emptied only by a 5 uA sink on about 20 fF of wiring, so the strong sink started after the crossing. Not kept.
 3. A 25 uA strong sink with a 1.25 uA reference read 26.9 uA at tt, but the drawn window turn-off slowed to 2.69 ns at tt and 3.06 ns at fast_hot, and the reverse charge at fast_hot rose from 2.94 to 3.38 pC. Not kept.
 4. Kept: the reference sink at 1.25 uA (L 4 um), so that `detect` starts to fall just before `vin` crosses `vout`, with a 30 uA strong sink and the bulk-gate bias at 0.5 uA; and in the gate driver a least-width replica with a 90 uA limit sink (see "Current limit"). `overhead_ua` read 28.1, 24.6 and 31.6 uA at tt, slow_cold and fast_hot with the crossing comparator changed alone, and reads 28.0, 23.9 and 32.3 uA with every change of this list and of the loop delay in place (row `input_overhead`, CI run of commit 80f2b98), with total efficiency 38.9, 45.2 and 33.1 %. The crossing comparator draws 18.1 uA of its own from `vin` at tt. Of that, the strong sink from the peak latch to the end of the window takes about 6 uA, the power-up pull-down of `bulk_in`, which fires at every peak, about 3 uA with its recharge, the window and latch inverters about 3.5 uA, and the references and leakage about 2 uA. The gate driver takes 2.4 uA from `vin` and 4.7 uA from `vmax`.
+5. Attempts 5 to 9 were run on the schematic of every block, with the drawn blocks unchanged, where the row reads 30.3, 24.1 and 34.8 uA at tt, slow_cold and fast_hot. Attempt 5 halved the front end: `xpin` at W 6 um, `xnarm` at W 2 um, a 15 uA strong sink and a 1.25 uA weak sink. At tt (`power_path`) the block drew 20.4 uA from `vin` while conducting and 11.9 uA idle, against 23.7 and 14.8 uA, but the turn-off rose from 1.50 to 2.34 ns and the reverse charge from 0.77 to 1.81 pC. Not kept.
+6. Regenerative turn-off. An inverter supplied from `vout` reads `detect` and drives an NMOS from `tail` to `vss`, so that once `detect` is a PMOS threshold below `vout` the armed path pulls it down hard. The figures are from `power_path` at slow_cold, where the unchanged schematic draws 18.5 uA from `vin` while conducting and 11.1 uA idle, turns the window on in 2.35 ns and off in 0.93 ns, and reads 1.18 ns in `window_off`. With a 15 uA strong sink the idle current fell to 9.3 uA, but the turn-off took 1.57 ns, and with 8 uA it took 2.98 ns. With the inverter's PMOS in a well of its own on `vout` and a long NMOS, the inverter output was still high when `arm` rose, and the window opened and closed four times in each input cycle. With a 22 uA sink and a 2 um PMOS the turn-off held (0.95 ns, `window_off` 1.25 ns), but the extra gate on `detect` delayed the turn-on to 2.47 ns, and the block drew 1.0 uA less from `vin` and 0.75 uA more from `vout`. Together with the half front end of attempt 5 it drew 8.8 uA idle with the turn-on held, but turned off in 1.54 ns (`window_off` 1.72 ns). Not kept.
+7. A second, small common-gate device (W 2 um, with a 5 uA sink switched by `arm`) to trigger the regenerative path without loading `detect`. Its node fell no faster than `detect`, because it follows the same transfer from `vin`, and the turn-off took 3.34 ns. `xpin` and `xpref` at L 1 um made the stage trip earlier, and the turn-off fell to 0.50 ns, but the turn-on rose to 2.81 ns. Not kept.
+8. Smaller side currents. `cref`, the peak trip and the pull-down threshold at half current saved 1.1 uA idle but slowed `window_off` from 1.18 to 1.31 ns. `xparm` at L 2 um saved 0.3 uA and slowed it to 1.21 ns, because its gate loads `arm`. A 0.1 mA limit on the pull-down saved nothing and slowed the turn-off at tt from 1.50 to 1.70 ns. Not kept.
+9. In the gate driver, `xph` as two L 20 um devices in series. The driver's `vmax` current with `demand` high fell from 7.02 to 6.65, from 6.00 to 5.71 and from 8.09 to 7.59 uA at tt, slow_cold and fast_hot, with the window edges, the net charge, `power_path_start` and the hold without `vdd` unchanged. The row read 30.4, 25.8 and 34.8 uA. At slow_cold both runs conducted in 11 of the 14 cycles but ended with `vout` 18 mV apart, so the row cannot resolve a saving of this size, and the change was not kept.
 
-The remaining 9 to 17 uA above the budget sit in the strong sink and the `vmax` keeper, and gating either one by a slower detector lost the window turn-off once drawn. A turn-off that does not rest on a microamp bleed, such as a latched comparator clocked by the crossing itself, has not been tried.
+The crossing comparator's own `vin` current splits as follows in an idle cycle at tt with `vout` held at 3.37 V (15.8 uA in all, a copy of `power_path` that saves each device's drain current, schematic). The parts supplied from `vmax` reach `vin` through `xbin`.
+
+| Part | Current (uA) |
+|---|---|
+| strong sink (`xnstrong`) | 6.4 |
+| pull-down of `bulk_in` (`xnlimit`) | 2.0 |
+| pull-down sense (`xcharge`) | 0.9 |
+| first inverter (`xn1`) | 1.1 |
+| window inverter (`xn2`) | 1.1 |
+| arm inverter (`xnarmb`) | 0.9 |
+| clear of `arm` (`xnclear`) | 0.7 |
+| bias of `cref` | 1.0 |
+| bulk-gate biases | 1.0 |
+| weak sink | 0.8 |
+| peak trip (`xpeak`) | 0.75 |
+
+The remaining 9 to 17 uA above the budget sit in the strong sink and the `vmax` keeper. Gating either one by a slower detector lost the window turn-off once drawn, and every cut of the strong sink on the schematic cost turn-off or turn-on time at slow_cold, where the drawn turn-on has no margin left (2.97 ns against 3 ns, see "Window turn-on near its budget"). A regenerative turn-off was tried in attempt 6. A latched comparator clocked by the crossing itself has not been tried.
 
 **Power-up pull-down on the vin-side bulk switch.** Attempts, each in `power_path_start` or `power_path` (cold start into 100 pF, 2 pF and 30 kOhm):
 
@@ -143,3 +164,21 @@ A clamp on the cascode gate a little above its full-scale level at every corner,
 
 **Poly contact near p-diffusion.** The kit's rules need 0.235 um from a poly contact to p-diffusion, so the gate bars moved from 0.15 to 0.2 um off the diffusion.
 
+
+## Channel model
+
+**Comparator with a fixed delay.** The first model delayed `demand` by a fixed 1.51 ns, the comparator's delay at 100 mV/ns. The transistor comparator takes 10.8 ns at 1 mV/ns, because its first stage must slew back from where a long stay on one side left it, so no fixed delay fits the comparator benches over the rates that the loop sees. The first stage is now an internal state with a pole of `tau_amp` (10 ns at tt) and a linear range of ±4 mV, clamped outside it, followed by the output stage's `t_cmp`. On the two comparator benches it reads within 0.6 ns of the transistors from 1 to 100 mV/ns (the model's description, "Parameters"). The output efficiency at tt hardly moved (89.25 % with the fixed delay).
+
+**Wrong start state in the first fit.** The first grid search of the comparator's parameters started the first stage from the wrong state. The fit was run again from the state at the start of the benches, and its values were then checked in ngspice (the table in the model's description).
+
+**Input overhead drawn over the whole half-wave.** The model first drew `i_vin` whenever `vin` was above 0.3 V, which put the overhead at a mean `vin` of 3.3 V, and its total efficiency at tt read 3.8 points above the transistors'. The transistor channel draws most of its overhead near the input peak, where the peak latch and the `vmax` keeper act. Drawn above 0.8 of the peak, the same current sees a mean `vin` of 4.7 V, and the total efficiency at tt reads within 0.6 point of the transistors'.
+
+**A comparison read as a redirection.** On a `let` line ngspice reads `>` as a redirection of the output into a file and assigns the left part alone, so `let b = a > 9` sets `b` to `a` and writes a file named `9`. The model's decks compare with `gt`. On an `if` line `>` compares as expected.
+
+**Logic left at reset in two runs by hand.** Two runs of `benches/model_efficiency.sp` by hand, with the gap and stop times overridden on the command line, ended with `trim_cal` still at reset and `done` low. The deck's own check on `done` failed both runs. The cause was not found, and the runs through the benches with their own parameters have not shown it.
+
+**Top-ups of the model half the size.** In regulation the model tops up by 47 mV of `vout` on average and the transistors by 85 mV, and the model's mean `sense` sits about 10 mV lower. The comparator, driven alone with the transistor channel's waveforms, turns `demand` off within 0.6 ns of the transistors, so the difference lies in the loop as a whole. It was not found. The output efficiency agrees within 0.3 point at tt (`model` bench), so it was left open.
+
+## Run time
+
+**Channel runs past their time-out.** On the machine of 2026-12-21 (8 cores at 2.0 GHz), eight parallel runs of the `channel`, `step` and `efficiency` benches took 19 to more than 25 minutes each, against about 8 minutes each on the machine of the earlier CI runs. The release run of that day (`signoff run signoff/pegtrim.toml --release`) stopped the `channel` runs at tt and fast_hot and all three `step` runs at the benches' 25-minute time-out, and the CI run of commit f284835, which shared the machine with the pulse trains, lost the tt runs of `channel`, `step` and `efficiency` the same way. The time-outs of the `channel`, `step`, `efficiency` and `model` benches are now 60 minutes. No figure or limit changed.

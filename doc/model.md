@@ -94,6 +94,24 @@ The post script `python3 -m pegtrim.measure efficiency 19.51e-6 14` then prints 
 
 ## Results
 
+The `model` bench of the CI run of commit f284835 (tt, drawn blocks extracted) extracted the parameters below and ran the model and the transistor channel at 60 uA into 50 kOhm. The model read 89.36 % output and 39.40 % total efficiency, and the transistors 89.06 % and 38.86 %, so `efficiency_error_pts` is 0.30 against the 3 points of the row `model_agreement`. The model calibrated to code 16, with `done` 5.99 us after `pgood`.
+
+| Parameter | tt | Parameter | tt |
+|---|---|---|---|
+| `ron` | 339.9 ohm | `t_drv_on` | 1.311 ns |
+| `ilim` | 5.417 mA | `t_drv_off` | 0.295 ns |
+| `t_win_on` | 1.465 ns | `i_zero` | 30.11 uA |
+| `t_win_off` | 2.115 ns | `i_step` | 2.095 uA |
+| `t_cmp` | 0.400 ns | `v_knee` | 48.8 mV |
+| `tau_amp` | 9.99 ns | `c_sense` | 108 fF |
+| `offset` | -3.04 mV | `c_out` | 100.0 pF |
+| `trim_step` | 3.19 mV | `i_vdd` | 33.83 uA |
+| `hyst` | 2.61 mV | `i_vin` | 26.39 uA |
+
+`make sweep` extracts the same parameters at tt, slow_cold and fast_hot, runs the model over the load grid and compares it with the transistor runs of the same points. The output efficiency of the model differed from the transistors' by +0.04, +0.19 and -0.02 points at 30 uA into 30 kOhm (tt, slow_cold, fast_hot) and by -0.04 points at 95 uA into 30 kOhm at slow_cold (Pegtrim, "Long records on the model").
+
+### With the default parameters
+
 The figures below come from `signoff sim model/review.toml model_efficiency --corner tt,slow_cold,fast_hot --samples 0`, with every parameter at its tt default, so only the supply, the temperature of the kit's buffers and the input peak follow the corner. The transistor column at tt is a run of the `efficiency` bench of `signoff/pegtrim.toml` on the same commit (drawn core extracted), which reproduced the CI figures of Pegtrim, "Results", to the digits given there. The other two transistor columns are those CI figures.
 
 | Figure, 60 uA into 50 kOhm | Model, tt | Transistors, tt | Model, slow_cold | Transistors, slow_cold | Model, fast_hot | Transistors, fast_hot |
@@ -117,4 +135,4 @@ The model has no `vmax` node. The bulk switches, the reservoir and the forward b
 
 The first input cycles of a cold start are not modelled. The transistor channel conducts only once `vmax` has risen, and its sink carries more than its programmed current while `sense` rises out of the start-up, which lifts `vout` to about 4.3 V after `en` (95 uA into 30 kOhm). The model's sink follows its code at once, so `vout` rises straight to its regulated level.
 
-The delays do not depend on supply or temperature, and the comparator has no noise, drift or mismatch. The comparator has no path from `vout` into its output stage beyond `c_ff`, because the two comparator benches needed none. Driven with the `vout` and `sense` waveforms of the transistor channel (tt, 60 uA into 50 kOhm, three top-ups), the model's comparator at code 16 lets `demand` fall within 0.6 ns of the transistor comparator in the channel and rise 3 to 4 ns later. The top-ups of the model are still about half the size of the transistors', so the difference lies in the loop as a whole and has not been found. The sink has no turn-on settling (120 to 308 ns on the transistors). Every parameter is a tt figure until the benches feed it at each corner, so the slow_cold and fast_hot columns above show the model at other supplies and input peaks, not a model of those corners.
+The delays do not depend on supply or temperature, and the comparator has no noise, drift or mismatch. The comparator has no path from `vout` into its output stage beyond `c_ff`, because the two comparator benches needed none. Driven with the `vout` and `sense` waveforms of the transistor channel (tt, 60 uA into 50 kOhm, three top-ups), the model's comparator at code 16 lets `demand` fall within 0.6 ns of the transistor comparator in the channel and rise 3 to 4 ns later. The top-ups of the model are still about half the size of the transistors', so the difference lies in the loop as a whole and has not been found. The sink has no turn-on settling (120 to 308 ns on the transistors). With its default parameters every parameter is a tt figure, so the slow_cold and fast_hot columns of the table with the default parameters show the model at other supplies and input peaks, not a model of those corners. The `model` bench, `make trains` and `make sweep` extract the parameters at each corner instead.
