@@ -56,7 +56,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - low
      - The plan counted 40 calibration and 20 sink runs at each corner.
      - The plan now counts 12 channel-length runs, 43 calibration runs and 20 sink runs.
-     - One ``channel`` run at tt took 7.0 CPU-minutes (7.8 minutes with the held ``vmax``). A whole ``signoff run`` took 105 CPU-minutes and 13.5 minutes on 8 cores (run full2). The CI run prints its own duration: 1411 s for commit 80f2b98. The ``model``, ``logic`` and ``flow`` benches add one transistor channel of efficiency length, the model's block runs and the flow (about 3 minutes). On the machine of 2026-12-21 (8 cores at 2.0 GHz) eight parallel channel runs take 19 to more than 25 minutes each, against about 8 before, so the CI run there takes well over 30 minutes (design notes, "Run time"). Passed on the earlier machine, open on the slower one.
+     - One ``channel`` run at tt took 7.0 CPU-minutes (7.8 minutes with the held ``vmax``). A whole ``signoff run`` took 105 CPU-minutes and 13.5 minutes on 8 cores (run full2). The CI run prints its own duration: 1411 s for commit 80f2b98. The ``model``, ``logic`` and ``flow`` benches add one transistor channel of efficiency length, the model's block runs and the flow (about 3 minutes). On the machine of 2026-12-21 (8 cores at 2.0 GHz) eight parallel channel and step runs take 25 to 31 minutes each, against about 8 before, and the CI run of commit ebc7ba3 took 4586 s, its last 12 minutes beside another sign-off run (design notes, "Run time"). Passed on the earlier machine, missed on the slower one.
    * - Start-up
      - (added)
      - With the control supply absent and the input running, the level shifter's latch must settle with the switch gate at ``vmax``.

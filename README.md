@@ -57,7 +57,7 @@ The design follows the regulating rectifier of *Autonomous Output Supply Scaling
 
 ## Results
 
-The figures below come from the sign-off table of the CI run of commit 80f2b98 (`bash .ci/run` in a fresh clone with an empty HOME, 1411 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim. The rows of the model, the logic and the flow come from the CI run of commit f284835, on the same circuits. That run shared the machine with the pulse trains, and its three `step` runs and its tt and fast_hot runs of `channel` and of `efficiency` at 95 uA into 30 kOhm stopped at their 25-minute time-out (design notes, "Run time"). Every figure that it did produce equals the one below to the digits given.
+The figures below come from the sign-off table of the CI run of commit 80f2b98 (`bash .ci/run` in a fresh clone with an empty HOME, 1411 s on 8 cores), that is `signoff run signoff/pegtrim.toml` with the pads of 2 pF on `sense` and on `vout` in every channel bench. The five blocks of the core ran from their extracted netlists (capacitance only), and `sink_dac`, `output_cap` and the kit's standard cells from their SPICE netlists, which is why `signoff` reports the rows as met "on the schematic". The calibration logic ran through d_cosim. The rows of the model, the logic and the flow come from the CI run of commit ebc7ba3 (4586 s on the slower machine of 2026-12-21, design notes, "Run time"), on the same circuits, which reproduced every other figure below to the digits given and ended in SIGNOFF OPEN with only the two pending rows failing.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Drawing adds 0.75 to 0.89 ns to the loop and moves the highest one-cycle mean by
 
 ### Release
 
-The release bar of `signoff` needs nothing open. Two rows of the project's own stay open in `signoff/pending`, `input_overhead` and `junction_forward_bias`, and neither is marked out of reach, because each still has a design idea that has not been tried (design notes), so the channel cannot be released yet and `signoff run` ends in SIGNOFF OPEN. `signoff run signoff/pegtrim.toml --release` was started on 2026-12-21 on the design of commit f284835 and stopped after 26 minutes, once the 25-minute time-out had stopped its `channel` runs at tt and fast_hot and its three `step` runs (design notes, "Run time"). It gave no verdict.
+The release bar of `signoff` needs nothing open. Two rows of the project's own stay open in `signoff/pending`, `input_overhead` and `junction_forward_bias`, and neither is marked out of reach, because each still has a design idea that has not been tried (design notes), so the channel cannot be released yet and `signoff run` ends in SIGNOFF OPEN. `signoff run signoff/pegtrim.toml --release` on commit ebc7ba3 (run of 2026-12-21, 4028 s) ended in SIGNOFF FAIL: 21 of the 23 rows passed, and the two open rows failed with the figures above (`input_overhead` 32.33 uA at fast_hot, `junction_forward_bias` 1.072 V at slow_cold). The faults were caught (2 of 2). An earlier release run that day, with the 25-minute time-outs, was stopped after 26 minutes once those had stopped its `channel` and `step` runs (design notes, "Run time").
 
 ### Waveforms at tt
 
@@ -137,11 +137,11 @@ The review runs (`make pads`, `make range`, `make power-up`, `make crossings`, `
 
 ### Model, logic and flow
 
-The `model` bench extracts the model's parameters from the block benches at the corner it runs, on the same netlists that the rows judge, then runs the model and the transistor channel at 60 uA into 50 kOhm (`doc/model.md`). At tt it read 89.36 % output efficiency on the model and 89.06 % on the transistors, so `efficiency_error_pts` is 0.30 against 3 (row `model_agreement`, CI run of commit f284835). The `model` bench runs at tt only, the corner that the specification names for this row. At the other corners the model was set against the transistors at the sweep points below.
+The `model` bench extracts the model's parameters from the block benches at the corner it runs, on the same netlists that the rows judge, then runs the model and the transistor channel at 60 uA into 50 kOhm (`doc/model.md`). At tt it read 89.36 % output efficiency on the model and 89.06 % on the transistors, so `efficiency_error_pts` is 0.30 against 3 (row `model_agreement`, CI runs of commits f284835 and ebc7ba3). The `model` bench runs at tt only, the corner that the specification names for this row. At the other corners the model was set against the transistors at the sweep points below.
 
 The `logic` bench (`benches/logic.sh`) runs `benches/trim_cal_tb.sv` in Icarus around a behavioural hysteretic comparator with a 30 ns delay. It sweeps the comparator's offset over ±60 mV in 0.1 mV steps from both starting states, with hysteresis of 2 and 4 mV and a step of 4.0 and 4.8 mV, raises `pgood` at every 10 ns phase of the clock, and drops `pgood` at three phases after each rising edge of a search. Of 10,920 searches none ended more than LSB + h from the reference (the worst equals LSB + h in each offset sweep) or raised `done` later than the 13th rising edge after `pgood` (the latest came at the 12th), and no output was X or Z at any edge from reset to `done` (`failures` 0 and `unknown_outputs` 0, rows `logic_bench` and `logic_reset`).
 
-`flow/run.sh` takes `rtl/trim_cal.sv` through the stock OpenROAD flow on sky130hd with the kit's slow and fast corners and a 5 % derate, and reads the timing at both. The routed block has 115 instances (16 flip-flops) on a 50.4 x 50.4 um die, no routing violations, 149.06 ns of setup slack against the 500 ns clock and 0.157 ns of hold slack, both at the fast corner on the reset synchroniser (rows `flow_routing`, `flow_setup_slack` and `flow_hold_slack`, CI run of commit f284835). Magic DRC, KLayout DRC and netgen LVS of the routed GDS were clean once by hand, outside CI, and its gate-level netlist was not simulated.
+`flow/run.sh` takes `rtl/trim_cal.sv` through the stock OpenROAD flow on sky130hd with the kit's slow and fast corners and a 5 % derate, and reads the timing at both. The routed block has 115 instances (16 flip-flops) on a 50.4 x 50.4 um die, no routing violations, 149.06 ns of setup slack against the 500 ns clock and 0.157 ns of hold slack, both at the fast corner on the reset synchroniser (rows `flow_routing`, `flow_setup_slack` and `flow_hold_slack`, CI runs of commits f284835 and ebc7ba3). Magic DRC, KLayout DRC and netgen LVS of the routed GDS were clean once by hand, outside CI, and its gate-level netlist was not simulated.
 
 ### Long records on the model
 

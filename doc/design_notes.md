@@ -181,4 +181,4 @@ A clamp on the cascode gate a little above its full-scale level at every corner,
 
 ## Run time
 
-**Channel runs past their time-out.** On the machine of 2026-12-21 (8 cores at 2.0 GHz), eight parallel runs of the `channel`, `step` and `efficiency` benches took 19 to more than 25 minutes each, against about 8 minutes each on the machine of the earlier CI runs. The release run of that day (`signoff run signoff/pegtrim.toml --release`) stopped the `channel` runs at tt and fast_hot and all three `step` runs at the benches' 25-minute time-out, and the CI run of commit f284835, which shared the machine with the pulse trains, lost the tt runs of `channel`, `step` and `efficiency` the same way. The time-outs of the `channel`, `step`, `efficiency` and `model` benches are now 60 minutes. No figure or limit changed.
+**Channel runs past their time-out.** On the machine of 2026-12-21 (8 cores at 2.0 GHz), eight parallel runs of the `channel`, `step` and `efficiency` benches took 19 to more than 25 minutes each, against about 8 minutes each on the machine of the earlier CI runs. With the time-outs below, the CI run of commit ebc7ba3 read 25 to 31 minutes for each `channel` and `step` run and 19 to 24 minutes for each `efficiency` run. The first release run of that day (`signoff run signoff/pegtrim.toml --release`) stopped the `channel` runs at tt and fast_hot and all three `step` runs at the benches' 25-minute time-out, and the CI run of commit f284835, which shared the machine with the pulse trains, lost the tt runs of `channel`, `step` and `efficiency` the same way. The time-outs of the `channel`, `step`, `efficiency` and `model` benches are now 60 minutes. No figure or limit changed.
